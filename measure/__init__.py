@@ -1,0 +1,1 @@
+"""Waveform measurements of salvage-frontend: demodulated pulses, PIE symbols and conversion efficiency."""

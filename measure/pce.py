@@ -1,0 +1,65 @@
+"""Power conversion efficiency of the rectifier.
+
+PCE is the load power over the power delivered into the rectifier input, each averaged over the
+same whole carrier cycles. The input power is v(coil_p) i(coil_p) + v(coil_n) i(coil_n), both
+against gnd, so common-mode current into the cell is counted too.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure.waveform import WaveformError, crossings, read_wrdata
+
+MIN_CYCLES = 20
+COLUMNS = ["v(coil_p)", "v(coil_n)", "i(vrectp)", "i(vrectn)", "v(vdd)", "iload"]
+
+
+def whole_cycles(time, differential):
+    """First and last rising zero crossing, and the number of cycles between them."""
+    edges = crossings(time, differential, 0.0, +1)
+    if len(edges) < 2:
+        raise WaveformError("the input has no whole carrier cycle")
+    return edges[0], edges[-1], len(edges) - 1
+
+
+def cycle_mean(time, signal, start, stop):
+    """Mean of signal between start and stop, by the trapezoid rule on its own time points."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def measure(wave, min_cycles=MIN_CYCLES):
+    time = wave["time"]
+    start, stop, cycles = whole_cycles(time, wave["v(coil_p)"] - wave["v(coil_n)"])
+    if cycles < min_cycles:
+        raise WaveformError(f"{cycles} whole carrier cycles, fewer than {min_cycles}")
+    p_in = cycle_mean(time, wave["v(coil_p)"] * wave["i(vrectp)"]
+                      + wave["v(coil_n)"] * wave["i(vrectn)"], start, stop)
+    p_load = cycle_mean(time, wave["v(vdd)"] * wave["iload"], start, stop)
+    if p_in <= 0:
+        raise WaveformError(f"input power {p_in:.3g} W is not positive")
+    return {"pce_pct": 100 * p_load / p_in, "p_in_uw": p_in * 1e6,
+            "p_load_uw": p_load * 1e6, "cycles": cycles}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Rectifier power conversion efficiency.")
+    parser.add_argument("waveform", help="wrdata file with the rectifier's input and load")
+    args = parser.parse_args(argv)
+
+    print(f"pce: reading {args.waveform}")
+    try:
+        result = measure(read_wrdata(args.waveform, COLUMNS))
+    except WaveformError as error:
+        print(f"pce: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

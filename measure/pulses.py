@@ -1,0 +1,109 @@
+"""Demodulated pulses of one reader notch.
+
+A pulse is a fall of demod_out followed by a rise, both after VDD first reaches 1.2 V. Both
+thresholds sit at half of the VDD just before the notch. demod_out must be above 0.8 VDD for the
+2 us before the notch and for the last 2 us of the run, or no pulse is counted, so that a receiver
+stuck low never passes.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure.waveform import WaveformError, crossings, read_wrdata
+
+VDD_UP = 1.2
+GUARD = 2e-6
+HIGH_SHARE = 0.8
+
+
+def notch_edges(time, envelope):
+    """Start of the notch (envelope leaves 99% of its running peak) and its 50% width."""
+    peak = np.maximum.accumulate(envelope)
+    carrier = peak > 0.5 * envelope.max()
+    leaving = np.nonzero(carrier & (envelope < 0.99 * peak))[0]
+    if len(leaving) == 0:
+        raise WaveformError("the envelope has no notch")
+    start = leaving[0]
+    before = peak[start]
+    floor_index = start + np.argmin(envelope[start:])
+    floor = envelope[floor_index]
+    if floor > 0.5 * before:
+        raise WaveformError("the envelope dip is shallower than half its amplitude")
+    half = floor + 0.5 * (before - floor)
+    falls = crossings(time[start:], envelope[start:], half, -1)
+    rises = crossings(time[floor_index:], envelope[floor_index:], half, +1)
+    if len(falls) == 0 or len(rises) == 0:
+        raise WaveformError("the notch does not end within the run")
+    return time[start], rises[0] - falls[0]
+
+
+def guard_high(time, demod, vdd, start, stop):
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        return False
+    return bool(np.all(demod[window] > HIGH_SHARE * vdd[window]))
+
+
+def measure(time, vdd, demod, envelope):
+    """Pulse count, the width farthest from the notch's own, and context figures."""
+    notch_start, notch_width = notch_edges(time, envelope)
+    result = {"notch_width_us": notch_width * 1e6}
+
+    up = np.nonzero(vdd >= VDD_UP)[0]
+    if len(up) == 0:
+        result["pulses"] = 0
+        return result
+    t_up = time[up[0]]
+    result["startup_us"] = t_up * 1e6
+
+    after = time >= notch_start
+    result["vdd_notch_min_v"] = float(vdd[after].min())
+
+    if time[-1] - time[0] < 2 * GUARD or notch_start - GUARD < t_up:
+        result["pulses"] = 0
+        return result
+    if not guard_high(time, demod, vdd, notch_start - GUARD, notch_start):
+        result["pulses"] = 0
+        return result
+    if not guard_high(time, demod, vdd, time[-1] - GUARD, time[-1]):
+        result["pulses"] = 0
+        return result
+
+    level = 0.5 * float(np.interp(notch_start, time, vdd))
+    live = time >= t_up
+    falls = crossings(time[live], demod[live], level, -1)
+    rises = crossings(time[live], demod[live], level, +1)
+
+    widths = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if len(later):
+            widths.append(later[0] - fall)
+    result["pulses"] = len(widths)
+    if widths:
+        worst = max(widths, key=lambda width: abs(width - notch_width))
+        result["width_us"] = worst * 1e6
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Count and time the demodulated pulses of a notch.")
+    parser.add_argument("waveform", help="wrdata file with v(vdd), v(demod_out) and v(env)")
+    args = parser.parse_args(argv)
+
+    print(f"pulses: reading {args.waveform}")
+    try:
+        wave = read_wrdata(args.waveform, ["v(vdd)", "v(demod_out)", "v(env)"])
+        result = measure(wave["time"], wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"])
+    except WaveformError as error:
+        print(f"pulses: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+"""ngspice wrdata files."""
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    """A waveform that cannot be measured."""
+
+
+def read_wrdata(path, columns, min_rows=10):
+    """Read a file written with wr_singlescale and wr_vecnames; return {name: array} for columns."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from error
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+
+    names = lines[0].split()
+    missing = [name for name in ["time", *columns] if name not in names]
+    if missing:
+        raise WaveformError(f"{path} has no column {', '.join(missing)} (has {' '.join(names)})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise WaveformError(f"{path} line {number}: {error}") from error
+    if len(rows) < min_rows:
+        raise WaveformError(f"{path} has {len(rows)} rows, fewer than {min_rows}")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    time = data[:, names.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return {name: data[:, names.index(name)] for name in ["time", *columns]}
+
+
+def crossings(time, signal, level, direction):
+    """Times at which signal crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    above = signal > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
