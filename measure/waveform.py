@@ -1,5 +1,7 @@
 """ngspice wrdata files."""
 
+import os
+
 import numpy as np
 
 
@@ -7,8 +9,17 @@ class WaveformError(Exception):
     """A waveform that cannot be measured."""
 
 
+def run_path(path):
+    """A relative path names a file in the run folder, when signoff gives one in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(path):
+        return os.path.join(folder, path)
+    return path
+
+
 def read_wrdata(path, columns, min_rows=10):
     """Read a file written with wr_singlescale and wr_vecnames; return {name: array} for columns."""
+    path = run_path(path)
     try:
         with open(path) as handle:
             lines = [line for line in handle if line.strip()]

@@ -108,3 +108,9 @@ def test_missing_column_fails(tmp_path):
     del wave["v(env)"]
     path = write_wrdata(tmp_path / "short.dat", wave)
     assert pulses.main([str(path)]) == 1
+
+
+def test_relative_path_is_read_from_the_run_folder(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "notch.dat", demod_run())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pulses.main(["notch.dat"]) == 0

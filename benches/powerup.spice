@@ -1,0 +1,35 @@
+controller outputs after power-up with the flip-flops started at 1
+.include benches/link.spice
+.include top/frontend_core.spice
+.include top/salvage_frontend.spice
+.include build/logic/test_controller.spice
+.include build/logic/flops_at_one.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply ramped from 0 through 1 kOhm into the reservoir, pads floating
+vsup sup 0 pwl(0 0 20u {vdd})
+rsup sup vdd 1k
+
+venv env 0 0
+xlink env coil_p coil_n link
+
+xdut coil_p coil_n vdd 0 demod_out mod_in test_en test_clk test_data test_pin salvage_frontend
+vmod mod_drv 0 0
+rmod mod_drv mod_in 50
+vlogic vlogic 0 pwl(0 0 20u {vdd})
+xload demod_out 0 0 vlogic vlogic load_y sky130_fd_sc_hd__inv_1
+
+.save v(vdd) v(xdut.sel_div) v(xdut.sel_mod) v(xdut.mod_force)
+.tran 50n 30u uic
+
+.control
+run
+meas tran vdd_end find v(vdd) at=30u
+meas tran div_end find v(xdut.sel_div) at=30u
+meas tran mod_end find v(xdut.sel_mod) at=30u
+meas tran force_end find v(xdut.mod_force) at=30u
+let half = vdd_end/2
+let stray = (div_end > half) + (mod_end > half) + (force_end > half)
+echo "stray_outputs = $&stray"
+.endc
+.end

@@ -1,0 +1,30 @@
+* backscatter modulator
+.subckt modulator coil_p coil_n mod_in mod_force mod_gate vdd gnd
+
+* combine the requests
+* minimum devices, the gate drives only the driver below
+xpa stack mod_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* in series with xpa, so doubled against the pull-down
+xpb request mod_force stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* minimum device
+xna request mod_in gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum device
+xnb request mod_force gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* drive the switch gate
+* 2 um charges the switch gate and the test-pin route in about 1 ns
+xpd mod_gate request vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um holds the gate low against coupling from the coil
+xnd mod_gate request gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire estimate
+cw_mod_gate mod_gate gnd 5f
+
+* short the tank
+* One device across the coil, since the coil's mean is ground and its lower terminal then sets the gate drive.
+* Two devices to ground would need four times the width for the same on-resistance. Four 4 um fingers give
+* about 120 Ohm at a 1.2 V gate, for a depth near 50% at drive 1.
+xsw1 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw2 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw3 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw4 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
