@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -12,32 +13,32 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "calibrate"
-HEADER = Path("/work/scratch/header_tt.spice")
 PERIOD = 1.0846e-9
-CYCLES = 3000
+CYCLES = 4000
 MAX_ITERATIONS = 6
 TOLERANCE = 0.0005
 
 DECK = """* drive calibration run
-.include {header}
+{header}
 .include {root}/benches/link.spice
 .include {root}/cells/tank_cap.spice
 .include {root}/cells/rectifier.spice
-.include {reservoir}
 
 * reader envelope with a 20 cycle ramp
 venv env 0 pwl(0 0 {ramp:.6e} {emf:.6f})
 xlink env coil_p coil_n link
 xtank coil_p coil_n 0 tank_cap
 xrect coil_p coil_n vdd 0 rectifier
-xres vdd 0 reservoir
 iload vdd 0 40u
 
-* start near the settled supply to shorten the run
-.ic v(vdd)={vdd:.4f} v(xrect.mid1)={mid1:.4f} v(xrect.mid2)={mid2:.4f}
+* A 20 pF stand-in for the reservoir settles VDD in a few hundred cycles, and the settled point does not
+* depend on the reservoir.
+xres vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* settle from a cold start, as the tag does
 .options method=gear reltol=1e-3
 .save v(vdd) v(coil_p) v(coil_n)
-.tran 16.95p {stop:.6e} 0 16.95p
+.tran 16.95p {stop:.6e} 0 16.95p uic
 
 .control
 run
@@ -62,32 +63,49 @@ echo "vdd_v = $&vdd_v"
 """
 
 
-def simulate(name, emf, vdd, reservoir):
+def model_header():
+    """Typical models from the kit's combined library, without its slow .lib call."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+    if not kit.is_dir():
+        raise SystemExit(f"calibrate: the sky130A combined models are missing under PDK_ROOT ({kit})")
+    files = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
+             "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+             "rescap/res_typical__cap_typical__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {kit / name}" for name in files]
+    lines += [".temp 27", ".options num_threads=1"]
+    return "\n".join(lines)
+
+
+def simulate(name, emf):
     """Run one deck and return (swing, vdd)."""
-    deck = DECK.format(header=HEADER, root=ROOT, reservoir=reservoir, ramp=20 * PERIOD, emf=emf, vdd=vdd,
-                       mid1=vdd / 3, mid2=2 * vdd / 3, stop=CYCLES * PERIOD, period=PERIOD)
+    deck = DECK.format(header=model_header(), root=ROOT, ramp=20 * PERIOD, emf=emf,
+                       stop=CYCLES * PERIOD, period=PERIOD)
     path = WORK / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, capture_output=True, text=True)
     (WORK / f"{name}.log").write_text(result.stdout + result.stderr)
     figures = dict(re.findall(r"^(swing_v|vdd_v) = ([-+0-9.eE]+)", result.stdout, re.M))
+    if result.returncode != 0 or "aborted" in result.stdout + result.stderr:
+        raise SystemExit(f"calibrate: run {name} did not finish, see {WORK / (name + '.log')}")
     if len(figures) != 2:
-        sys.exit(f"calibrate: run {name} printed no figures, see {WORK / (name + '.log')}")
+        raise SystemExit(f"calibrate: run {name} printed no figures, see {WORK / (name + '.log')}")
     return float(figures["swing_v"]), float(figures["vdd_v"])
 
 
-def solve(label, target, emf_a, emf_b, vdd_start, reservoir):
+def solve(label, target, emf_a, emf_b):
     """Secant search on the EMF for a target swing, from two fixed starting points."""
     points = []
-    vdd = vdd_start
     for iteration, emf in enumerate([emf_a, emf_b] + [None] * (MAX_ITERATIONS - 2)):
         if emf is None:
             (e0, s0, _), (e1, s1, _) = points[-2], points[-1]
             if s1 == s0:
-                sys.exit(f"calibrate: {label} swing did not move between runs")
+                raise SystemExit(f"calibrate: {label} swing did not move between runs")
             emf = e1 + (target - s1) * (e1 - e0) / (s1 - s0)
-        # restart from a floor, since a collapsed supply leaves the next run far from its settled point
-        swing, vdd = simulate(f"{label}_{iteration}", emf, max(vdd, vdd_start), reservoir)
+        swing, vdd = simulate(f"{label}_{iteration}", emf)
         points.append((emf, swing, vdd))
         print(f"{label}: run {iteration}, emf {emf:.5f} V, swing {swing:.4f} V, vdd {vdd:.4f} V", flush=True)
         if abs(swing - target) < TOLERANCE:
@@ -96,17 +114,17 @@ def solve(label, target, emf_a, emf_b, vdd_start, reservoir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--reservoir", default=str(ROOT / "cells" / "reservoir.spice"),
-                        help="reservoir netlist to simulate with the rectifier")
-    reservoir = Path(parser.parse_args().reservoir).resolve()
+    argparse.ArgumentParser(description=__doc__).parse_args()
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     os.environ["OMP_NUM_THREADS"] = "1"
 
-    # find both levels
-    emf1, swing1, vdd1 = solve("drive1", 0.600, 0.100, 0.105, 1.20, reservoir)
-    emf_min, swing_min, vdd_min = solve("drive_min", 0.500, 0.078, 0.080, 0.50, reservoir)
+    # find both levels, one search on each core
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(solve, "drive1", 0.600, 0.104, 0.110)
+        lowest = pool.submit(solve, "drive_min", 0.500, 0.086, 0.092)
+        emf1, swing1, vdd1 = first.result()
+        emf_min, swing_min, vdd_min = lowest.result()
 
     # write the generated parameters
     text = f"""* drive levels

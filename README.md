@@ -1,0 +1,86 @@
+# salvage-frontend
+
+salvage-frontend is the passive 922 MHz power and data front end of a battery-free SKY130 tool-tracking
+tag. The reader's field drives an on-chip coil tuned by a MIM capacitor. A three-cell cross-coupled
+differential-drive rectifier charges a 560 pF reservoir, and a shunt limiter holds the supply below the
+thin-oxide limit over a 12 dB spread of received signal. An envelope detector and Schmitt trigger receive
+the reader's pulse-interval-encoded commands, and a switch across the tank backscatters the reply. For
+wafer sort, a serial test-mode controller routes VDD/4 or the modulator gate to one analog test pin.
+
+Every block is hand-written SPICE on the sky130A kit, the controller is SystemVerilog synthesised to
+sky130_fd_sc_hd, and the measurements are Python.
+
+## Block diagram
+
+```
+ reader EMF   5 ohm   coil 7.35 nH, 1.42 ohm, 49 fF
+   (~)---/\/\---+----LLL----+ coil_p                                  vdd
+                |           |                                          |
+                +-----------+ coil_n                                   |
+                            |                                          |
+        +---------+--------+---------+-----------+       +-------------+----------+
+        |         |        |         |           |       |             |          |
+    tank_cap  rectifier  envelope  modulator     |   reservoir      limiter    divider --+
+     (MIM)    (3 cells)    |      switch+driver  |    (MIM)       (diode+shunt)  (/4)    |
+                  |        v         ^  ^        |                                        v
+                  +--vdd  slicer     |  mod_force|           test_pin <--- test_mux <-- div_out
+                           |       mod_in        |                          ^   ^-- mod_gate
+                      demod_out                  |   test_en, test_clk,     |
+                                                 +-- test_data --> test_controller
+```
+
+## Results
+
+RESULTS
+
+## Getting started
+
+You need the tools listed below on the PATH and the sky130A kit under `PDK_ROOT`. Then two commands set
+everything up and run it on a fresh machine:
+
+```
+make frontend   # builds the controller and runs the whole circuit from cold at tt
+make test       # runs the measurement tests, then the whole sign-off, then prints signoff/pending
+```
+
+`make calibrate` finds the two drive levels again after a change to the rectifier or the tank and
+rewrites benches/drive.spice.
+
+The project needs these tools: ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy,
+scipy and pytest, and `signoff`, the project's sign-off command. `signoff run signoff/salvage_frontend.toml`
+judges every row of the specification at every corner and prints a verdict as its last line. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in
+signoff/pending, which `make test` prints at the end of every run.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| coil_p, coil_n | analog | Coil terminals, tank and rectifier input |
+| vdd | supply | Harvested supply, 1.2 to 1.95 V, forced by the tester in test mode |
+| gnd | ground | Substrate and rectifier reference |
+| demod_out | output | 1 while the carrier is present, 0 during a notch |
+| mod_in | input | 1 turns the backscatter switch on |
+| test_en | input, pulled down | 0 holds the test controller in reset |
+| test_clk | input, pulled down | Serial clock, 1 MHz at most |
+| test_data | input, pulled down | Serial data, MSB first, sampled on the rising clock edge |
+| test_pin | analog output | VDD/4 or the modulator gate, high impedance when off |
+
+The controller shifts three bits in on test_clk, and every third rising edge after test_en rises copies
+them to its control register. Bits [2:1] select the test pin source (00 off, 01 VDD/4, 10 modulator
+gate, 11 off) and bit 0 forces the modulator on. With the pads floating, the pull-downs hold test_en low
+and the controller in reset.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One leaf block a file |
+| top/ | frontend_core (every analog block) and salvage_frontend (with the controller and pull-downs) |
+| rtl/ | The test-mode controller |
+| benches/ | One ngspice deck a figure group, the link model and the generated drive levels |
+| measure/ | Pulse, PIE and efficiency measurements, run as the benches' post scripts |
+| scripts/ | Synthesis, netlisting of the controller and drive calibration |
+| signoff/ | The sign-off configuration, its locked limits and the pending list |
+| doc/ | Design review, design failures and CPU times |
+| tests/ | Tests of the measurement code, their cases and the planted faults |

@@ -1,0 +1,86 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that gave
+them: a `signoff sim` run names its bench and corner, and a scratch run names its condition.
+
+## Rectifier
+
+**Cross-coupled gates alone do not turn the PMOS on.** With each gate tied to the opposite input node, as
+in the plain differential-drive cell, the 0.6 V differential swing leaves pfet_01v8 in weak inversion. A
+three-cell stack with 40/120 um devices reached only 1.26 V unloaded and fell below zero at 40 uA (scratch
+run, ideal 0.6 V differential source, tt). The gates are now coupled from the coil by their own MIM pairs
+and biased to a stage output, which cancels about one cell voltage of threshold.
+
+**A larger offset made the cells conduct backwards.** Biasing the gates higher than one cell voltage kept
+the devices on through the reverse half cycle and lowered VDD. The bias point is one stage output, so each
+device sees an offset of one cell voltage.
+
+**The first cut was too weak.** With 40/120 um devices the stack delivered at most 47 uA, at 1.2 V, and
+only 16 uA at 1.4 V (scratch run, VDD forced, ideal 0.6 V differential source, tt), which left no current
+to charge the reservoir during start-up. Devices and couplers were scaled by 2.5, for 69 uA at 1.2 V and an
+input capacitance of 0.99 pF against the 1.2 pF budget.
+
+**A static threshold bias oscillates and draws current without a carrier.** With VDD forced or ramped and
+no carrier, gates biased to the stage outputs turn on both devices of every half cell. The stack drew
+13 uA at 1.5 V (scratch operating point, tt), and the cross-coupled pairs, with a gain above the tank's
+loss, oscillated with the coil at 0.2 to 0.25 V. The carrier-free benches then took minutes of CPU for
+each microsecond and never finished; one reached signoff's 30-minute time-out. The bias is now switched
+in only while a carrier detector sees a carrier, and without one every gate pair rests on its own
+device's source. The stack then draws about 7 nA at 1.5 V (scratch operating point, tt).
+
+**A replica rectifier was too slow to supply the bias.** A small unloaded copy of the stack, tried as the
+bias source, had to charge six 4 pF gate nodes through 200 kOhm and reached 0.2 V at the top after 3 us
+(scratch run, tt). The bias comes from the main stack through switches, and only the switch gates hang
+on the detector.
+
+**A thin-oxide detector does not start at the slow corner.** A two-cell differential-drive detector of
+minimum devices reached 0.05 V at ss_cold with the 0.49 V detuned swing (scratch run, VDD forced 1.3 V), so
+the bias never switched on. The detector is a four-diode Dickson chain of native nfet_03v3_nvt devices,
+which gives 0.79 V at ss_cold, 0.83 V at tt and 0.50 V at ff_hot with a carrier, and nothing without one
+(scratch runs, ideal source).
+
+**PMOS bias switches open at low VDD.** A PMOS switch from mid1 has only mid1 of gate drive, so during
+start-up the bias was cut off and the stack settled at 0.56 V (calibration run, tt). The switches are
+transmission gates whose NMOS is driven by the detector.
+
+**Offsets tied to the cell's own voltage collapse the stack at a cold start.** With each pair biased to a
+stage output, a cell's drive grows with its own voltage, so under the 40 uA load the cell that lags
+loses its drive. From cold with 560 pF, VDD was 0.23 V after 10 us, rising ever more slowly, and with
+20 pF mid1 fell to -0.47 V (scratch runs, tt, 0.12 V of EMF). Three other bias sources did no better:
+taps of a switched divider on VDD (0.26 V after 10 us), threshold-referenced diodes fed from VDD, which
+have no current while VDD is low (stuck at 0.31 V), and a native Dickson booster on VDD, which loaded the
+tank to 0.37 V of swing (0.18 V). Doubling every device let the tank collapse further (VDD below zero
+after 2 us). Cross-coupled clamps on every gate pair now set the DC level of each gate to its device's
+source from the first cycle, which doubles the gate swing without a static offset. Clamps alone reached
+0.85 V after 10 us but settled at 1.06 V, so the switched offsets stay on top of them; with both, VDD
+reached 1.18 V after 2 us with 20 pF (scratch runs, tt).
+
+**A resting level beyond the clamp's source forward-biases its drain.** Pulling the PMOS pairs to VDD and
+the NMOS pairs to gnd without a carrier drove 6 uA through the clamps' drain junctions into the wells
+(scratch operating point, VDD forced 1.5 V, tt). Each pair rests on its own device's source.
+
+**A step of a thirtieth of a period reads VDD high.** The supply benches read VDD about 20 mV high with a
+maximum step of T/30, against T/64. They use T/64.
+
+**Calibration restarted from a collapsed supply.** A secant step that overshot left VDD near zero, and the
+next run started there and never settled within its cycle count. Each run now starts from a floor, and the
+calibration settles on a 20 pF stand-in for the reservoir, which reaches the same settled point in a few
+hundred cycles.
+
+## Reservoir
+
+**mult= on a kit capacitor is ignored.** The kit's MIM subcircuit uses mult for mismatch only, so a
+reservoir written with mult held 1.82 pF instead of 560 pF. It is written with m, which ngspice applies to
+the subcircuit instance.
+
+## Limiter
+
+**The first loop was too sharp.** A long mirror and a wide shunt put a second pole near the loop's
+crossover. A 0.5 pF speed-up capacitor across the sense diode, a short mirror pair and a 14 um shunt give a
+phase margin of 68.7 degrees at tt (limiter_loop, tt).
+
+**The shunt ran away at the forced supply.** A 40 um shunt sank tens of milliamps with the tester forcing
+1.95 V at ff_hot, where the knee sits lowest. At 14 um it sinks 8.6 mA there (scratch run, limiter alone).
+
+**The idle current was over budget.** The first gain stage drew more than 0.5 uA at 1.5 V. A 4/1 sense
+device in weak inversion and a 1:20 mirror give 0.37 uA at 1.5 V tt (scratch operating point).
