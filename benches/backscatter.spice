@@ -1,49 +1,71 @@
-* backscatter depth at drive 1
+backscatter depth at drive 1
 .include benches/link.spice
 .include benches/drive.spice
-.param period=1.0846e-9 vdd_start=1.2 half=3.125u start=0.5u
+.include top/frontend_core.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param period={1/922e6} vdd_start=1.27 env_start=0.47 high=1.2 edge=10n
+.param half=3.125u start=0.5u
 
-* reader envelope, 20 cycle ramp to drive 1
+* carrier on over 20 cycles to drive 1
 venv env 0 pwl(0 0 {20*period} {emf1})
 xlink env coil_p coil_n link
-xtank coil_p coil_n 0 tank_cap
-xrect coil_p coil_n vdd 0 rectifier
-xres vdd 0 reservoir
+
+* core with the controller outputs in reset and the divider on the core rails
+xcore coil_p coil_n vdd 0 demod_out mod_in 0 0 0 test_pin vdd 0 frontend_core
 iload vdd 0 40u
+xload demod_out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
-* reply, a 160 kHz square wave through 50 Ohm with 10 ns edges
-vreply reply 0 pulse(0 {vdd_start} {start} 10n 10n {half-10n} {2*half})
+* FM0 reply 0, 1 with a 3.125 us half-bit (160 kHz), through 50 Ohm with 10 ns edges
+* The data-1 holds the switch on for a whole bit, the longest on-time of an FM0 reply, after one
+* subcarrier cycle has pulled the supply down. More cycles would exceed the bench's CPU budget.
+vreply reply 0 pwl(0 0 {start} 0 {start+edge} {high}
++ {start+half} {high} {start+half+edge} 0
++ {start+2*half} 0 {start+2*half+edge} {high})
 rreply reply mod_in 50
-xmod coil_p coil_n mod_in 0 mod_gate vdd 0 modulator
 
-* start near the settled supply
-.ic v(vdd)={vdd_start} v(xrect.mid1)={vdd_start/3} v(xrect.mid2)={2*vdd_start/3}
-.options method=gear reltol=1e-3
-.save v(vdd) v(coil_p) v(coil_n) v(mod_gate)
+* start near the settled supply, with the rectifier's bias switched in
+.ic v(vdd)={vdd_start} v(xcore.xrect.mid1)={vdd_start/3} v(xcore.xrect.mid2)={2*vdd_start/3}
++ v(xcore.xrect.bn1)={vdd_start/3} v(xcore.xrect.bn2)={2*vdd_start/3} v(xcore.xrect.bn3)={vdd_start}
++ v(xcore.xrect.bp1)=0 v(xcore.xrect.bp2)={vdd_start/3} v(xcore.xrect.bp3)={2*vdd_start/3}
++ v(xcore.xrect.gn_p1)={vdd_start/3} v(xcore.xrect.gn_n1)={vdd_start/3}
++ v(xcore.xrect.gn_p2)={2*vdd_start/3} v(xcore.xrect.gn_n2)={2*vdd_start/3}
++ v(xcore.xrect.gn_p3)={vdd_start} v(xcore.xrect.gn_n3)={vdd_start}
++ v(xcore.xrect.gp_p1)=0 v(xcore.xrect.gp_n1)=0
++ v(xcore.xrect.gp_p2)={vdd_start/3} v(xcore.xrect.gp_n2)={vdd_start/3}
++ v(xcore.xrect.gp_p3)={2*vdd_start/3} v(xcore.xrect.gp_n3)={2*vdd_start/3}
++ v(xcore.xrect.det)=0.8 v(xcore.xrect.bias_off)=0 v(xcore.xrect.bias_on)={vdd_start}
++ v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
+.options method=gear reltol=1e-3 num_threads=1
+.save v(vdd) v(coil_p) v(coil_n) v(xcore.mod_gate)
 
-* end with the third on-time
-.tran {period/30} {start+5*half} 0 {period/30}
+* end with the long on-time
+.tran {period/30} {11988*period} 0 {period/30}
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
-let span = 20*1.0846e-9
+let span = 20/922e6
 
-* measure the swing at the end of the third on-time and the off-time before it
-let t_on = 0.5e-6 + 5*3.125e-6 - 15e-9
-let t_off = 0.5e-6 + 4*3.125e-6 - 15e-9
+* take the swing over 20 cycles at the end of the long on-time and of the off half-bit before it
+let t_on = 11988/922e6 - 15e-9
+let t_off = 0.5e-6 + 2*3.125e-6 - 15e-9
+let t_first = 0.5e-6 + 3.125e-6 - 15e-9
 let t_on0 = t_on - span
 let t_off0 = t_off - span
 meas tran on_max max vd from=$&t_on0 to=$&t_on
 meas tran on_min min vd from=$&t_on0 to=$&t_on
 meas tran off_max max vd from=$&t_off0 to=$&t_off
 meas tran off_min min vd from=$&t_off0 to=$&t_off
-meas tran gate_on avg v(mod_gate) from=$&t_on0 to=$&t_on
+meas tran gate_on avg v(xcore.mod_gate) from=$&t_on0 to=$&t_on
+meas tran vdd_on find v(vdd) at=$&t_on
+meas tran vdd_off find v(vdd) at=$&t_off
+meas tran vdd_first find v(vdd) at=$&t_first
+meas tran vdd_reply find v(vdd) at=0.5e-6
 meas tran vdd_min min v(vdd)
 let a_on = (on_max - on_min)/2
 let a_off = (off_max - off_min)/2
 
-* check that every window was found
+* check that every window was found and the switch was driven
 if (length(on_max) = 0) or (length(off_max) = 0) or (a_off <= 0)
   echo "backscatter: swing windows not found"
   quit 1
@@ -55,6 +77,11 @@ end
 let depth_pct = 100*(1 - a_on/a_off)
 echo "a_on_v = $&a_on"
 echo "a_off_v = $&a_off"
+echo "vdd_on_v = $&vdd_on"
+echo "vdd_off_v = $&vdd_off"
+echo "vdd_first_on_v = $&vdd_first"
+echo "vdd_reply_start_v = $&vdd_reply"
+echo "gate_on_v = $&gate_on"
 echo "vdd_min_v = $&vdd_min"
 echo "depth_pct = $&depth_pct"
 .endc

@@ -26,7 +26,7 @@ xload demod_out 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(demod_out) v(env)
 * output grid of 10 ns keeps the waveform file small; the step limit follows the carrier
-.tran 10n {46117*period} 0 {period/30} uic
+.tran 10n {46117*period} 0 {period/20} uic
 
 .control
 run

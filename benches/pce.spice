@@ -1,23 +1,32 @@
 * power conversion efficiency at drive 1
 .include benches/link.spice
 .include benches/drive.spice
-.param period=1.0846e-9 vdd_start=1.22
+.param period=1.0846e-9 vdd_start=1.33
 
 * reader envelope, 20 cycle ramp to drive 1
 venv env 0 pwl(0 0 {20*period} {emf1})
 xlink env coil_p coil_n link
 xtank coil_p coil_n 0 tank_cap
 
-* sense the rectifier input and the load
-vrect coil_p rect_p 0
-xrect rect_p coil_n vdd 0 rectifier
+* sense both rectifier inputs and the load
+vrectp coil_p rect_p 0
+vrectn coil_n rect_n 0
+xrect rect_p rect_n vdd 0 rectifier
 xres vdd 0 reservoir
 vload vdd load 0
 iload load 0 40u
 
+* start near the settled supply, with the rectifier's bias already switched in
 .ic v(vdd)={vdd_start} v(xrect.mid1)={vdd_start/3} v(xrect.mid2)={2*vdd_start/3}
++ v(xrect.bn1)={vdd_start/3} v(xrect.bn2)={2*vdd_start/3} v(xrect.bn3)={vdd_start}
++ v(xrect.bp1)=0 v(xrect.bp2)={vdd_start/3} v(xrect.bp3)={2*vdd_start/3}
++ v(xrect.gn_p1)={vdd_start/3} v(xrect.gn_n1)={vdd_start/3} v(xrect.gn_p2)={2*vdd_start/3}
++ v(xrect.gn_n2)={2*vdd_start/3} v(xrect.gn_p3)={vdd_start} v(xrect.gn_n3)={vdd_start}
++ v(xrect.gp_p1)=0 v(xrect.gp_n1)=0 v(xrect.gp_p2)={vdd_start/3} v(xrect.gp_n2)={vdd_start/3}
++ v(xrect.gp_p3)={2*vdd_start/3} v(xrect.gp_n3)={2*vdd_start/3}
++ v(xrect.det)=0.8 v(xrect.bias_off)=0 v(xrect.bias_on)={vdd_start}
 .options method=gear reltol=1e-3
-.save v(coil_p) v(coil_n) i(vrect) v(vdd) i(vload)
+.save v(coil_p) v(coil_n) i(vrectp) i(vrectn) v(vdd) i(vload)
 
 * write only the last 100 cycles
 .tran {period/64} {5000*period} {4900*period} {period/64}
@@ -26,6 +35,7 @@ iload load 0 40u
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pce.dat v(coil_p) v(coil_n) i(vrect) v(vdd) i(vload)
+let iload = i(vload)
+wrdata pce.dat v(coil_p) v(coil_n) i(vrectp) i(vrectn) v(vdd) iload
 .endc
 .end

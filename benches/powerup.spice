@@ -19,17 +19,36 @@ rmod mod_drv mod_in 50
 vlogic vlogic 0 pwl(0 0 20u {vdd})
 xload demod_out 0 0 vlogic vlogic load_y sky130_fd_sc_hd__inv_1
 
+* follow the flip-flops' internal edges, as in testpin
+.options num_threads=1 method=gear chgtol=1e-18
 .save v(vdd) v(xdut.sel_div) v(xdut.sel_mod) v(xdut.mod_force)
 .tran 50n 30u uic
 
 .control
 run
+
+* read the controller outputs 10 us after the ramp
+let vdd_end = 1e30
+let div_end = 1e30
+let mod_end = 1e30
+let force_end = 1e30
 meas tran vdd_end find v(vdd) at=30u
 meas tran div_end find v(xdut.sel_div) at=30u
 meas tran mod_end find v(xdut.sel_mod) at=30u
 meas tran force_end find v(xdut.mod_force) at=30u
+
+* give no figure unless every measure found its point and VDD came up far enough to judge a logic level
+if (vdd_end gt 1e29) | (div_end gt 1e29) | (mod_end gt 1e29) | (force_end gt 1e29)
+  echo "powerup: a measure found no value"
+  quit 1
+end
+if vdd_end lt 1.0
+  echo "powerup: VDD of $&vdd_end V is too low to judge the outputs"
+  quit 1
+end
 let half = vdd_end/2
-let stray = (div_end > half) + (mod_end > half) + (force_end > half)
+let stray = (div_end gt half) + (mod_end gt half) + (force_end gt half)
 echo "stray_outputs = $&stray"
+echo "vdd_v = $&vdd_end"
 .endc
 .end

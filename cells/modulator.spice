@@ -12,7 +12,7 @@ xna request mod_in gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xnb request mod_force gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * drive the switch gate
-* 2 um charges the switch gate and the test-pin route in about 1 ns
+* 2 um charges the switch gate to 90% in about 3 ns
 xpd mod_gate request vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 um holds the gate low against coupling from the coil
 xnd mod_gate request gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,10 +21,15 @@ cw_mod_gate mod_gate gnd 5f
 
 * short the tank
 * One device across the coil, since the coil's mean is ground and its lower terminal then sets the gate drive.
-* Two devices to ground would need four times the width for the same on-resistance. Four 4 um fingers give
-* about 120 Ohm at a 1.2 V gate, for a depth near 50% at drive 1.
+* Two devices to ground would need four times the width for the same on-resistance.
+* The gate follows VDD, which sags by about 0.45 V over a whole-bit on-time at drive 1, so eight 4 um
+* fingers keep the depth near 57% with the gate at 0.8 V, where four gave 41%.
 xsw1 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw2 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw3 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw4 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw5 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw6 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw7 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw8 coil_p mod_gate coil_n gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and read only the
+requirements and the plan. They worked concrete cases by hand and ran no simulation. Each finding below
+was fixed in the plan, and the table gives the test or run that covers it and the figure that run gives
+now. A second reading of the plan found four more cases, which follow the first table.
+
+Figures name their run. "CI" is the run of ``.ci/run`` recorded in doc/cpu.md, and a scratch run is a
+deck outside the project that simulates one block at one condition.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the figure now
+   * - R1
+     - Cap high at ss_cold detunes the tank, so the fixed drive-1 EMF gives about 0.49 V of swing
+       instead of 0.60 V, and a rectifier budgeted at 1.32 V at tt gives 1.0 to 1.15 V.
+     - Blocks supply_at_low_input, startup and first_command at ss_cold
+     - Rectifier budget set on the detuned swing (1.25 V from 0.50 V at ss_cold)
+     - supply_at_low_input at every corner. R1_FIG
+   * - R2
+     - A drive-1 notch leaves the reservoir to carry 42 uA for 3.2 us, and 300 pF droops below the
+       slicer's floor.
+     - Blocks the drive-1 notch rows and first_command
+     - Reservoir of at least 500 pF (560 pF at tt), slicer working down to 0.8 V
+     - notch rows at drive 1, frontend.vdd_notch_min_v. R2_FIG
+   * - R3
+     - Stacked pfet diodes move about 0.7 V over four devices between the corners, against a
+       1.30 to 1.90 V window.
+     - Blocks supply_at_high_input at ss_cold or supply_at_low_input at ff_hot
+     - A temperature-compensated chain with a gain stage. The chain here is one long pfet diode on a
+       res_high_po drop, since two diodes put the knee above 2 V in this kit.
+     - supply_at_high_input and quiescent_current. R3_FIG
+   * - R4
+     - From cold at drive 4, VDD crosses the clamp in about 10 ns while a gain stage biased at a few
+       microamperes needs about 18 ns.
+     - Costs the 50 mV margin at ss_cold
+     - The budget is the peak of a cold start, the gain stage's current grows above the knee, and a
+       0.5 pF speed-up capacitor passes fast VDD edges to it
+     - supply_high.vdd_peak_v, limiter_loop. R4_FIG
+   * - R5
+     - At drive 4 and ff_hot the notch dip is only 15 to 25% of the clamped tank amplitude.
+     - Blocks the drive-4 notch rows
+     - Slicer referenced to the envelope's own average, budgeted on a 15% dip
+     - notch rows at drive 4. R5_FIG
+   * - R6
+     - A slicer whose bias never starts leaves demod_out low, and one low level counts as a pulse.
+     - Lets first_command pass falsely
+     - A pulse is a fall then a rise after VDD reaches 1.2 V, with demod_out high before the notch and
+       at the end
+     - tests/test_pulses.py (stuck low, low from the start, never rising): passing in CI
+   * - R7
+     - A control flip-flop without asynchronous reset powering up at 1 would force the modulator on,
+       while benches that tie the controller outputs low pass.
+     - Lets start-up and first_command pass on another circuit
+     - Asynchronous reset from test_en, pads floating behind pull-downs in frontend, a powerup bench
+       with the flip-flops started at 1
+     - powerup.stray_outputs at every corner. R7_FIG
+   * - R8
+     - With VDD forced to 1.95 V at ff_hot the shunt sinks milliamps, and the force line's drop reads
+       as test-pin error.
+     - Costs most of the 1% margin at ff_hot
+     - Force and sense at the pad, the limiter active in test mode, its current listed
+     - test_pin_error at ff_hot, testpin.idd_ma. R8_FIG
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the figure now
+   * - C1
+     - Nothing sets the coil's DC level, so a short bench starts with the coil at 0 V and overstates
+       the switch's gate drive.
+     - Overstates backscatter_depth
+     - Two 200 kOhm res_high_po resistors from coil_p and coil_n to gnd in tank_cap, the only DC path
+       of the coil. link.spice has none.
+     - backscatter. C1_FIG
+   * - C2
+     - A command has several notches in a row, and the reservoir is budgeted for one, so VDD starts
+       each notch lower.
+     - Can lose a command at ss_cold
+     - Not built yet. The six-symbol stream belongs to the model and an outside-CI run, and is on the
+       pending list.
+     - signoff/pending
+   * - C3
+     - The modulator's on-time is undefined, and its gate drive is VDD, which sags while the tank is
+       shorted.
+     - Overstates backscatter_depth for long replies
+     - The depth is read at the end of the third 3.125 us on-time of a 160 kHz reply, with the gate
+       on the sagging VDD
+     - backscatter. C3_FIG
+   * - C4
+     - The tester forces 1.95 V on a fast, hot die whose limiter clamps low, and the shunt current's
+       drop on shared rails reads as test-pin error.
+     - Fails good dies at sort
+     - The shunt is sized to limit its current at the forced supply, the divider has its own routes
+       to the pads, and the testbench includes the pad and route resistances
+     - testpin.error_pct and idd_ma at ff_hot. C4_FIG
