@@ -5,12 +5,11 @@ same whole carrier cycles. The input power is v(coil_p) i(coil_p) + v(coil_n) i(
 against gnd, so common-mode current into the cell is counted too.
 """
 
-import argparse
 import sys
 
 import numpy as np
 
-from measure.waveform import WaveformError, crossings, read_wrdata
+from measure.waveform import WaveformError, crossings, figures_main
 
 MIN_CYCLES = 20
 COLUMNS = ["v(coil_p)", "v(coil_n)", "i(vrectp)", "i(vrectn)", "v(vdd)", "iload"]
@@ -46,19 +45,7 @@ def measure(wave, min_cycles=MIN_CYCLES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Rectifier power conversion efficiency.")
-    parser.add_argument("waveform", help="wrdata file with the rectifier's input and load")
-    args = parser.parse_args(argv)
-
-    print(f"pce: reading {args.waveform}")
-    try:
-        result = measure(read_wrdata(args.waveform, COLUMNS))
-    except WaveformError as error:
-        print(f"pce: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures_main("pce", "Rectifier power conversion efficiency.", COLUMNS, measure, argv)
 
 
 if __name__ == "__main__":

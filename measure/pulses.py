@@ -6,12 +6,11 @@ thresholds sit at half of the VDD just before the notch. demod_out must be above
 stuck low never passes.
 """
 
-import argparse
 import sys
 
 import numpy as np
 
-from measure.waveform import WaveformError, crossings, read_wrdata
+from measure.waveform import WaveformError, crossings, figures_main
 
 VDD_UP = 1.2
 GUARD = 2e-6
@@ -89,20 +88,10 @@ def measure(time, vdd, demod, envelope):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Count and time the demodulated pulses of a notch.")
-    parser.add_argument("waveform", help="wrdata file with v(vdd), v(demod_out) and v(env)")
-    args = parser.parse_args(argv)
-
-    print(f"pulses: reading {args.waveform}")
-    try:
-        wave = read_wrdata(args.waveform, ["v(vdd)", "v(demod_out)", "v(env)"])
-        result = measure(wave["time"], wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"])
-    except WaveformError as error:
-        print(f"pulses: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures_main("pulses", "Count and time the demodulated pulses of a notch.",
+                        ["v(vdd)", "v(demod_out)", "v(env)"],
+                        lambda wave: measure(wave["time"], wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"]),
+                        argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """ngspice wrdata files."""
 
+import argparse
 import os
+import sys
 
 import numpy as np
 
@@ -64,3 +66,20 @@ def crossings(time, signal, level, direction):
     t0, t1 = time[index], time[index + 1]
     s0, s1 = signal[index], signal[index + 1]
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def figures_main(prog, description, columns, measure, argv=None):
+    """Read one wrdata file, measure it and print its figures as name = value, or fail with a reason."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("waveform", help="wrdata file with " + ", ".join(columns))
+    args = parser.parse_args(argv)
+
+    print(f"{prog}: reading {args.waveform}")
+    try:
+        result = measure(read_wrdata(args.waveform, columns))
+    except WaveformError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -105,9 +105,9 @@ def simulate(name, emf, vdd):
     (WORK / f"{name}.log").write_text(result.stdout + result.stderr)
     figures = dict(re.findall(r"^(swing_v|vdd_v) = ([-+0-9.eE]+)", result.stdout, re.M))
     if result.returncode != 0 or "aborted" in result.stdout + result.stderr:
-        raise SystemExit(f"calibrate: run {name} did not finish, see {WORK / (name + '.log')}")
+        raise SystemExit(f"calibrate: run {name} did not finish, see {(WORK / (name + '.log')).relative_to(ROOT)}")
     if len(figures) != 2:
-        raise SystemExit(f"calibrate: run {name} printed no figures, see {WORK / (name + '.log')}")
+        raise SystemExit(f"calibrate: run {name} printed no figures, see {(WORK / (name + '.log')).relative_to(ROOT)}")
     return float(figures["swing_v"]), float(figures["vdd_v"])
 
 
