@@ -31,7 +31,23 @@ sky130_fd_sc_hd, and the measurements are Python.
 
 ## Results
 
-RESULTS
+The figures below come from the clean-clone run of `.ci/run` on commit 010f00f, read from its run
+folders before that run had finished; a row with no figure had not finished or is not built yet. The
+whole list of what is open, with reasons, is signoff/pending. This first cut is not signed off.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.320 V | | 1.198 V (unmet) |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.599 V | | |
+| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.756 V | 1.833 V | 1.644 V |
+| Start-up from cold, whole circuit | at most 30 us | unmet, VDD stays near 0.62 V | | |
+| Backscatter depth | at least 30% | | | |
+| Notch pulse count and width | 1 pulse, 2.25 to 3.75 us | | | |
+| Test pin against VDD/4 | within 1% | | | |
+| Quiescent current at 1.5 V | at most 3 uA | | | |
+
+The start-up row is unmet because a cold start at drive 1 settles on the rectifier's lower operating
+point. doc/failures.md records the attempts, and doc/design_review.rst the review.
 
 ## Getting started
 
