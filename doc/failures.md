@@ -84,3 +84,25 @@ phase margin of 68.7 degrees at tt (limiter_loop, tt).
 
 **The idle current was over budget.** The first gain stage drew more than 0.5 uA at 1.5 V. A 4/1 sense
 device in weak inversion and a 1:20 mirror give 0.37 uA at 1.5 V tt (scratch operating point).
+
+## Open failures
+
+**The rectifier has two operating points at drive 1, and a cold start finds the lower one.** Started on
+its upper operating point, the stack holds 1.328 V with a 0.599 V swing (calibration run, tt, 20 pF
+stand-in), and the supply_low bench reads 1.320 V at tt (CI run of commit 010f00f). From cold, the same
+drive leaves VDD near 0.62 V (scratch run, tt, 20 pF stand-in, 0.104 V of EMF), so the start-up and
+first-command rows are unmet. The attempts to cross the gap between the two points are the bias sources
+listed above: offsets from the stage outputs, from a switched divider and from threshold diodes, a native
+booster, doubled devices, clamps alone, and clamps with the switched offsets, which is the present cell.
+Clamping the gates to each cell's input common mode instead (scratch run, tt) lowered the upper point to
+0.96 V and was not kept. The rows stay pending.
+
+**The 0.5 V level cannot be calibrated.** At 0.081 V of EMF the stack collapses from its upper point,
+and ngspice stops with a time step too small at mid1; from cold it stops at 0.22 to 0.33 us for EMFs of
+0.086 to 0.095 V (calibration runs, tt). The calibration writes drive 1 alone, and supply_min is out of
+the configuration.
+
+**The carrier-free runs are slow.** With the controller at transistor level and a charge tolerance of
+1e-18, which the controller's flip-flops need to be followed, each quiescent or testpin run takes about
+500 s of CPU at tt (scratch runs), against the 13 s that the architecture budgets. The 90 testpin runs are
+cut at one minute each and listed as pending.
