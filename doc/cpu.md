@@ -12,8 +12,8 @@ that had not finished are listed as not measured. Its whole time is therefore no
 | supply_high | ss_cold | 9220 cycles | 771 |
 | supply_high | ff_hot | 9220 cycles | 715 |
 | supply_low | ff_hot | 6000 cycles | about 1150 |
-| supply_low | ss_cold | 6000 cycles | over 1150, not finished |
-| backscatter | every corner | 5.5 carrier half-bits | over 1100, not finished |
+| supply_low | ss_cold | 6000 cycles | time-out at 1800 |
+| backscatter | every corner | 5.5 carrier half-bits | time-out at 1800 |
 | notch | both drives | 11064 cycles | not measured |
 | frontend | every corner | 46117 cycles | not measured |
 | testpin, quiescent, powerup | every corner | 60, 60 and 30 us without a carrier | not measured |
