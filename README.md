@@ -37,11 +37,11 @@ whole list of what is open, with reasons, is signoff/pending. This first cut is 
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.320 V | | 1.198 V (unmet) |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.320 V | time-out | 1.198 V (unmet) |
 | Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.599 V | | |
 | Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.756 V | 1.833 V | 1.644 V |
 | Start-up from cold, whole circuit | at most 30 us | unmet: VDD settles near 0.62 V in a scratch cold start of the rectifier (20 pF stand-in) | | |
-| Backscatter depth | at least 30% | | | |
+| Backscatter depth | at least 30% | time-out | time-out | time-out |
 | Notch pulse count and width | 1 pulse, 2.25 to 3.75 us | | | |
 | Test pin against VDD/4 | within 1% | | | |
 | Quiescent current at 1.5 V | at most 3 uA | | | |
