@@ -39,7 +39,7 @@ rdat dat_drv test_data 50
 
 * Set the charge tolerance far below the default 10 fC, more than a gate node of the controller
 * holds, so that the step also follows the flip-flops' internal edges.
-.options num_threads=1 chgtol=1e-18
+.options num_threads=1 method=gear chgtol=1e-18
 .csparam vdd_set={vdd}
 .save v(vdd) v(test_pin) i(vforce) v(xdut.sel_div)
 .tran 100n 64.01u
