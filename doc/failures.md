@@ -106,3 +106,25 @@ the configuration.
 1e-18, which the controller's flip-flops need to be followed, each quiescent or testpin run takes about
 500 s of CPU at tt (scratch runs), against the 13 s that the architecture budgets. The 90 testpin runs are
 cut at one minute each and listed as pending.
+
+**The kit's well junctions make every rectifier run slow.** The pw2dn and ps2dn models scale a series
+resistance by the junction area, which leaves a few picoohms for the rectifier's wells. The matrix is then
+nearly singular, the stack's currents chatter by 30 to 100 uA from step to step, and a 12 us run of the
+rectifier takes 27 s instead of 3.6 s with the resistance removed, with results equal to six digits
+(scratch runs, tt). With the resistance removed, the carrier-free benches give quiescent 1.161 uA at tt,
+testpin errors of 0.030, 0.043 and 0.031% at tt, ss_cold and ff_hot, and no stray output at any corner
+(scratch decks). The committed rectifier still uses the kit's default models, and the change is pending.
+
+## Pad pull-down
+
+**The long pull-down has no operating point at ss_cold.** The kit's ss model of a 0.42 um wide
+nfet_01v8 gives NaN at zero gate voltage once the channel is about 19.9 um or longer, so every bench with
+the pads failed at ss_cold. The pull-down is three 10 um devices in series, for 0.49, 1.15 and 2.30 uA
+with the pad high at ss_cold, tt and ff_hot (scratch runs).
+
+## Controller in the carrier-free benches
+
+**The flip-flops missed a clock edge at ff_hot.** With 5 ns steps across the 10 ns clock edge, the
+controller's first flip-flop missed an edge and testpin read 99.9% error; with 1 ns steps it is correct.
+The benches set a charge tolerance of 1e-18 and a breakpoint every nanosecond around each edge.
+
