@@ -64,13 +64,13 @@ First review
      - Lets start-up and first_command pass on another circuit
      - Asynchronous reset from test_en, pads floating behind pull-downs in frontend, a powerup bench
        with the flip-flops started at 1
-     - powerup.stray_outputs at every corner. Not measured yet in a completed run.
+     - powerup.stray_outputs at every corner. 0 at tt, ss_cold and ff_hot (scratch decks with the rectifier's well-junction resistance removed, see doc/failures.md).
    * - R8
      - With VDD forced to 1.95 V at ff_hot the shunt sinks milliamps, and the force line's drop reads
        as test-pin error.
      - Costs most of the 1% margin at ff_hot
      - Force and sense at the pad, the limiter active in test mode, its current listed
-     - test_pin_error at ff_hot, testpin.idd_ma. 8.6 mA of shunt current at 1.95 V and ff_hot (scratch run, limiter alone); the test-pin error is not measured yet.
+     - test_pin_error at ff_hot, testpin.idd_ma. 8.54 mA of supply current and 0.031% test-pin error at 1.95 V and ff_hot (scratch decks with the rectifier's well-junction resistance removed, see doc/failures.md).
 
 Second review
 -------------
@@ -111,4 +111,4 @@ Second review
      - Fails good dies at sort
      - The shunt is sized to limit its current at the forced supply, the divider has its own routes
        to the pads, and the testbench includes the pad and route resistances
-     - testpin.error_pct and idd_ma at ff_hot. The divider has its own metal-2 routes to the pads, and the core rails have metal-4 routes of about 0.5 Ohm. The test-pin error is not measured yet.
+     - testpin.error_pct and idd_ma at ff_hot. At 1.95 V and ff_hot the core supply drops 3.8 mV while the divider's supply stays within 67 uV of the pad, and the error is 0.031% (scratch decks with the rectifier's well-junction resistance removed, see doc/failures.md). The ground routes carry no current yet, because ngspice makes gnd global (pending).
