@@ -44,7 +44,7 @@ whole list of what is open, with reasons, is signoff/pending. This first cut is 
 | Backscatter depth | at least 30% | time-out | time-out | time-out |
 | Notch pulse count and width | 1 pulse, 2.25 to 3.75 us | | | |
 | Test pin against VDD/4 | within 1% | | | |
-| Quiescent current at 1.5 V | at most 3 uA | | | |
+| Quiescent current at 1.5 V | at most 3 uA | time-out in signoff sim at tt; 1.161 uA in a scratch deck with the junction resistance removed | | |
 
 The start-up row is unmet because a cold start at drive 1 settles on the rectifier's lower operating
 point. doc/failures.md records the attempts, and doc/design_review.rst the review.
