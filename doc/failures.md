@@ -128,3 +128,9 @@ with the pad high at ss_cold, tt and ff_hot (scratch runs).
 controller's first flip-flop missed an edge and testpin read 99.9% error; with 1 ns steps it is correct.
 The benches set a charge tolerance of 1e-18 and a breakpoint every nanosecond around each edge.
 
+
+**VDD does not recover after the tank is shorted or notched.** In backscatter at tt VDD fell from 1.255 V
+to 0.440 V by the end of the 6.25 us on-time and kept falling through the off half-bit, so the depth is
+3.8% (the signoff deck run by plain ngspice). After a drive-1 notch VDD fell from 1.016 V to 0.862 V
+(notch, tt). The rectifier drops to its lower operating point once its supply sags, which no switch
+width mends; it is open with the start-up rows.
