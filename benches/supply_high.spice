@@ -25,6 +25,11 @@ run
 * report the peak of the whole run and the mean of the last 100 cycles (9120 to 9220 periods)
 meas tran vdd_peak_v max v(vdd)
 meas tran vdd_v avg v(vdd) from=9.8915u to=10u
+* give no figure when the supply never came up, so a dead rectifier cannot meet the peak limit
+if vdd_v < 1.2
+  echo "supply_high: VDD settled at $&vdd_v V, below 1.2 V"
+  quit 1
+end
 echo "vdd_peak_v = $&vdd_peak_v"
 echo "vdd_v = $&vdd_v"
 .endc

@@ -35,7 +35,7 @@ xkp21 gp_p1 gp_n1 mid1 mid1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * input couplers, 4.4 pF keep the 54 fC passed in a half cycle at 100 uA to about 12 mV
 xcp1 in_p1 coil_p sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xcn1 in_n1 coil_n sky130_fd_pr__cap_mim_m3_1 w=47 l=47
-* NMOS 100/0.15 in 40 fingers, with the PMOS sized for 60 uA of start-up current into 560 pF at tt
+* NMOS 100/0.15 in 40 fingers, 2.5 times the first cut, which delivered only 47 uA at 1.2 V
 xmnp1 in_p1 gn_n1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40 ad=14.5 as=16.3 pd=11.6 ps=38
 xmnn1 in_n1 gn_p1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40 ad=14.5 as=16.3 pd=11.6 ps=38
 * PMOS 300/0.15 in 120 fingers, three times the NMOS for its lower current at the same drive

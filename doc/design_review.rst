@@ -32,7 +32,7 @@ First review
        slicer's floor.
      - Blocks the drive-1 notch rows and first_command
      - Reservoir of at least 500 pF (560 pF at tt), slicer working down to 0.8 V
-     - notch rows at drive 1, frontend.vdd_notch_min_v. The reservoir is 560 pF at tt. The notch runs reach the 30-minute time-out, so no droop figure yet.
+     - notch rows at drive 1, frontend.vdd_notch_min_v. The reservoir is 560 pF at tt. VDD falls from 1.285 V to 0.896 V across the drive-1 notch at tt (notch, signoff sim at tt); ss_cold timed out.
    * - R3
      - Stacked pfet diodes move about 0.7 V over four devices between the corners, against a
        1.30 to 1.90 V window.
@@ -51,7 +51,7 @@ First review
      - At drive 4 and ff_hot the notch dip is only 15 to 25% of the clamped tank amplitude.
      - Blocks the drive-4 notch rows
      - Slicer referenced to the envelope's own average, budgeted on a 15% dip
-     - notch rows at drive 4. Not measured yet: the notch runs reach the time-out.
+     - notch rows at drive 4. One pulse of 2.922 us at tt and 2.912 us at ff_hot at drive 4 (CI run of 010f00f and signoff sim at ff_hot); ss_cold timed out.
    * - R6
      - A slicer whose bias never starts leaves demod_out low, and one low level counts as a pulse.
      - Lets first_command pass falsely

@@ -17,8 +17,9 @@ device sees an offset of one cell voltage.
 
 **The first cut was too weak.** With 40/120 um devices the stack delivered at most 47 uA, at 1.2 V, and
 only 16 uA at 1.4 V (scratch run, VDD forced, ideal 0.6 V differential source, tt), which left no current
-to charge the reservoir during start-up. Devices and couplers were scaled by 2.5, for 69 uA at 1.2 V and an
-input capacitance of 0.99 pF against the 1.2 pF budget.
+to charge the reservoir during start-up. Devices and couplers were scaled by 2.5. With the switched bias and PMOS switches, that variant gave
+69 uA at 1.2 V (scratch run, same conditions), and the final cell has an input capacitance of 0.91 pF
+against the 1.2 pF budget (scratch run, VDD forced 1.2 V).
 
 **A static threshold bias oscillates and draws current without a carrier.** With VDD forced or ramped and
 no carrier, gates biased to the stage outputs turn on both devices of every half cell. The stack drew
@@ -134,3 +135,13 @@ to 0.440 V by the end of the 6.25 us on-time and kept falling through the off ha
 3.8% (the signoff deck run by plain ngspice). After a drive-1 notch VDD fell from 1.016 V to 0.862 V
 (notch, tt). The rectifier drops to its lower operating point once its supply sags, which no switch
 width mends; it is open with the start-up rows.
+
+## Benches
+
+**A parameter named floor stopped the notch bench.** ngspice reads floor as its own function, so the first
+notch bench did not run at all. The parameter is named dip.
+
+**A cold start could meet the peak limit with a dead rectifier.** supply_high judged only the maximum of
+VDD, which a supply that never rises also meets. The bench now gives no figure when VDD settles below
+1.2 V.
+
