@@ -6,11 +6,16 @@ CONFIG := signoff/salvage_frontend.toml
 LOGIC := build/logic
 export TMPDIR ?= /tmp
 
-.PHONY: all build logic test pytest signoff pending frontend calibrate clean
+.PHONY: all build logic models test pytest signoff pending frontend calibrate clean
 
 all: build
 
-build: logic
+build: logic models
+
+models: build/models/kit_junctions.spice
+
+build/models/kit_junctions.spice: scripts/kit_junctions.py
+	$(PYTHON) scripts/kit_junctions.py $@
 
 logic: $(LOGIC)/test_controller.spice $(LOGIC)/test_controller_cosim.vvp
 

@@ -64,9 +64,12 @@ xmnn2 in_n2 gn_p2 mid1 mid1 sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40 ad=14
 xmpp2 in_p2 gp_n2 mid2 mid2 sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=120 ad=43.5 as=45.3 pd=34.8 ps=61
 xmpn2 in_n2 gp_p2 mid2 mid2 sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=120 ad=43.5 as=45.3 pd=34.8 ps=61
 xcs2 mid2 mid1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* p-well of the NMOS, 30 x 10 um, and the deep n-well under it and the PMOS n-well, 50 x 30 um
-xpwell2 mid1 mid2 sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-xdnwell2 gnd mid2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
+* p-well of the NMOS, 30 x 10 um, and the deep n-well under it and the PMOS n-well, 50 x 30 um. The
+* junctions are the kit's pw2dn and ps2dn models with the stand-alone models' series resistance of 900 per
+* unit of area (3 and 0.6 Ohm here) in place of the combined library's picoohms, which stall every time
+* step; scripts/kit_junctions.py writes them from the kit.
+dpwell2 mid1 mid2 kit_junction_pw2dn area=300 pj=80
+ddnwell2 gnd mid2 kit_junction_ps2dn area=1500 pj=160
 
 * cell 3, mid2 to vdd, NMOS in a deep n-well p-well at mid2
 xcnp3 gn_p3 coil_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -88,8 +91,8 @@ xmnn3 in_n3 gn_p3 mid2 mid2 sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40 ad=14
 xmpp3 in_p3 gp_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=120 ad=43.5 as=45.3 pd=34.8 ps=61
 xmpn3 in_n3 gp_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=120 ad=43.5 as=45.3 pd=34.8 ps=61
 xcs3 vdd mid2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xpwell3 mid2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-xdnwell3 gnd vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
+dpwell3 mid2 vdd kit_junction_pw2dn area=300 pj=80
+ddnwell3 gnd vdd kit_junction_ps2dn area=1500 pj=160
 
 * carrier detector
 * Native devices rectify the 0.25 V single-ended swing of the slow corner, where a thin-oxide diode is
