@@ -1,5 +1,5 @@
 * tank capacitor
-.subckt tank_cap coil_p coil_n gnd
+.subckt tank_cap coil_p coil_n vss
 
 * tuning capacitor, two halves with opposite plates on each coil terminal
 * Each half is about 1.45 pF. With the coil's 49 fF, about 0.91 pF of rectifier input, and the
@@ -9,6 +9,6 @@ xtune_n coil_n coil_p sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
 * coil common-mode bias
 * About 200 kOhm a side, far above the few hundred Ohms of the loaded tank, and the only DC path of the coil.
-xbias_p coil_p gnd gnd sky130_fd_pr__res_high_po w=0.35 l=200
-xbias_n coil_n gnd gnd sky130_fd_pr__res_high_po w=0.35 l=200
+xbias_p coil_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xbias_n coil_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 .ends

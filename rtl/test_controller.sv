@@ -14,11 +14,20 @@ module test_controller (
     logic [2:0] shift;
     logic [1:0] count;
     logic [2:0] code;
+    logic       clk;
+
+    // Buffer the pad clock once, because its 10 ns edge reaches flip-flops whose thresholds differ by
+    // mismatch. Unbuffered, the counter switched before the control register had sampled its input.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(test_clk), .X(clk));
+`else
+    assign clk = test_clk;
+`endif
 
     assign code = {shift[1:0], test_data};
 
     // shift in MSB first, frame of three clocks
-    always_ff @(posedge test_clk or negedge test_en) begin
+    always_ff @(posedge clk or negedge test_en) begin
         if (!test_en) begin
             shift <= 3'b000;
             count <= 2'd0;
@@ -30,7 +39,7 @@ module test_controller (
 
     // control register holds the decoded selection, so the outputs come straight from flip-flops
     // and the pin never shows a half-shifted code
-    always_ff @(posedge test_clk or negedge test_en) begin
+    always_ff @(posedge clk or negedge test_en) begin
         if (!test_en) begin
             sel_div   <= 1'b0;
             sel_mod   <= 1'b0;

@@ -4,7 +4,7 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 read_liberty -lib $liberty
-read_slang rtl/test_controller.sv
+read_slang -D SYNTHESIS rtl/test_controller.sv
 synth -top test_controller -flatten
 
 # map with the typical library, keeping to ordinary cells

@@ -68,6 +68,16 @@ next run started there and never settled within its cycle count. Each run now st
 calibration settles on a 20 pF stand-in for the reservoir, which reaches the same settled point in a few
 hundred cycles.
 
+**The kit's well junctions made every rectifier run slow.** The combined library's pw2dn and ps2dn models
+scale a series resistance of 900e-12 by the junction area in um2, which leaves a few picoohms for the
+rectifier's wells. The matrix is then nearly singular, the stack's currents chatter by 30 to 100 uA from step
+to step, and a 12 us run of the rectifier took 27 s instead of 3.6 s with the resistance removed (scratch
+runs, tt). With the controller at transistor level and a charge tolerance of 1e-18, the quiescent and powerup
+runs reached signoff's 30-minute time-out at tt. The junctions are now the kit's models with the stand-alone
+parasitic models' series resistance of 900 per unit of area, written into build/ by scripts/kit_junctions.py.
+The quiescent run now takes 8 s and the powerup run 6 s (signoff sim, tt), and supply_low takes 204 s
+instead of 497 s (signoff sim, tt, against the CI run of commit 010f00f).
+
 ## Reservoir
 
 **mult= on a kit capacitor is ignored.** The kit's MIM subcircuit uses mult for mismatch only, so a
@@ -103,19 +113,6 @@ and ngspice stops with a time step too small at mid1; from cold it stops at 0.22
 0.086 to 0.095 V (calibration runs, tt). The calibration writes drive 1 alone, and supply_min is out of
 the configuration.
 
-**The carrier-free runs are slow.** With the controller at transistor level and a charge tolerance of
-1e-18, which the controller's flip-flops need to be followed, each quiescent or testpin run takes about
-500 s of CPU at tt (scratch runs), against the 13 s that the architecture budgets. The 90 testpin runs are
-cut at one minute each and listed as pending.
-
-**The kit's well junctions make every rectifier run slow.** The pw2dn and ps2dn models scale a series
-resistance by the junction area, which leaves a few picoohms for the rectifier's wells. The matrix is then
-nearly singular, the stack's currents chatter by 30 to 100 uA from step to step, and a 12 us run of the
-rectifier takes 27 s instead of 3.6 s with the resistance removed, with results equal to six digits
-(scratch runs, tt). With the resistance removed, the carrier-free benches give quiescent 1.161 uA at tt,
-testpin errors of 0.030, 0.043 and 0.031% at tt, ss_cold and ff_hot, and no stray output at any corner
-(scratch decks). The committed rectifier still uses the kit's default models, and the change is pending.
-
 ## Pad pull-down
 
 **The long pull-down has no operating point at ss_cold.** The kit's ss model of a 0.42 um wide
@@ -136,6 +133,12 @@ to 0.440 V by the end of the 6.25 us on-time and kept falling through the off ha
 (notch, tt). The rectifier drops to its lower operating point once its supply sags, which no switch
 width mends; it is open with the start-up rows.
 
+**The control register missed its update edge in one mismatch sample in four.** The pad clock reached all
+seven flip-flops with its 10 ns edge. Their switching thresholds differ by mismatch, so the counter flipped
+first, and the control register's input changed before that register had sampled it. 8 of 30 testpin
+samples at tt read the pin off (signoff sim, tt). The controller now buffers the pad clock once with
+sky130_fd_sc_hd__clkbuf_1, and all 30 samples read within 0.216% (signoff sim, tt).
+
 ## Benches
 
 **A parameter named floor stopped the notch bench.** ngspice reads floor as its own function, so the first
@@ -145,3 +148,7 @@ notch bench did not run at all. The parameter is named dip.
 VDD, which a supply that never rises also meets. The bench now gives no figure when VDD settles below
 1.2 V.
 
+**A ground port named gnd is the global ground.** ngspice reads a node named gnd as node 0 inside every
+subcircuit, so the ground routes of salvage_frontend, rwgnd and rwgdiv, carried no current and the test pin
+was judged without its ground drop. Every cell's ground port is now vss. The salvage_frontend port keeps the
+name gnd, because it is the pad.
