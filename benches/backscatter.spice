@@ -3,7 +3,7 @@ backscatter depth at drive 1
 .include benches/drive.spice
 .include top/frontend_core.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param period={1/922e6} vdd_start=1.27 env_start=0.47 high=1.2 edge=10n
+.param period={1/922e6} vdd_start=1.35 env_start=0.47 high=1.2 edge=10n
 .param half=3.125u start=0.5u
 
 * carrier on over 20 cycles to drive 1
@@ -23,18 +23,13 @@ vreply reply 0 pwl(0 0 {start} 0 {start+edge} {high}
 + {start+2*half} 0 {start+2*half+edge} {high})
 rreply reply mod_in 50
 
-* start near the settled supply, with the rectifier's bias switched in
+* start near the settled supply, with the offsets of the rectifier's pumps already built up
 .ic v(vdd)={vdd_start} v(xcore.xrect.mid1)={vdd_start/3} v(xcore.xrect.mid2)={2*vdd_start/3}
-+ v(xcore.xrect.bn1)={vdd_start/3} v(xcore.xrect.bn2)={2*vdd_start/3} v(xcore.xrect.bn3)={vdd_start}
-+ v(xcore.xrect.bp1)=0 v(xcore.xrect.bp2)={vdd_start/3} v(xcore.xrect.bp3)={2*vdd_start/3}
-+ v(xcore.xrect.gn_p1)={vdd_start/3} v(xcore.xrect.gn_n1)={vdd_start/3}
-+ v(xcore.xrect.gn_p2)={2*vdd_start/3} v(xcore.xrect.gn_n2)={2*vdd_start/3}
-+ v(xcore.xrect.gn_p3)={vdd_start} v(xcore.xrect.gn_n3)={vdd_start}
-+ v(xcore.xrect.gp_p1)=0 v(xcore.xrect.gp_n1)=0
-+ v(xcore.xrect.gp_p2)={vdd_start/3} v(xcore.xrect.gp_n2)={vdd_start/3}
-+ v(xcore.xrect.gp_p3)={2*vdd_start/3} v(xcore.xrect.gp_n3)={2*vdd_start/3}
-+ v(xcore.xrect.det)=0.8 v(xcore.xrect.bias_off)=0 v(xcore.xrect.bias_on)={vdd_start}
-+ v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
++ v(xcore.xrect.bn1)=0.48 v(xcore.xrect.bn2)={vdd_start/3+0.48} v(xcore.xrect.bn3)={2*vdd_start/3+0.48}
++ v(xcore.xrect.bp1)={vdd_start/3-0.5} v(xcore.xrect.bp2)={2*vdd_start/3-0.5} v(xcore.xrect.bp3)={vdd_start-0.5}
++ v(xcore.xrect.gn_p1)=0.48 v(xcore.xrect.gn_n1)=0.48 v(xcore.xrect.gp_p1)={vdd_start/3-0.5} v(xcore.xrect.gp_n1)={vdd_start/3-0.5}
++ v(xcore.xrect.gn_p2)={vdd_start/3+0.48} v(xcore.xrect.gn_n2)={vdd_start/3+0.48} v(xcore.xrect.gp_p2)={2*vdd_start/3-0.5} v(xcore.xrect.gp_n2)={2*vdd_start/3-0.5}
++ v(xcore.xrect.gn_p3)={2*vdd_start/3+0.48} v(xcore.xrect.gn_n3)={2*vdd_start/3+0.48} v(xcore.xrect.gp_p3)={vdd_start-0.5} v(xcore.xrect.gp_n3)={vdd_start-0.5}
 .options method=gear reltol=1e-3 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n) v(xcore.mod_gate)
 

@@ -25,6 +25,10 @@ rmod mod_drv mod_in 50
 xload demod_out 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(demod_out) v(env)
+
+* A relative tolerance of 3e-3 lets the step reach its limit of a twentieth of a period. With the default
+* 1e-3 and the co-simulated controller the step stays near a fortieth, and the run takes about an hour.
+.options reltol=3e-3
 * output grid of 10 ns keeps the waveform file small; the step limit follows the carrier
 .tran 10n {46117*period} 0 {period/20} uic
 

@@ -24,16 +24,11 @@ xload demod_out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 * Start the supply and the envelope average near their settled values, because the 560 pF reservoir
 * and the 4.4 us average would take tens of microseconds from cold. The bench prints the residual.
 .ic v(vdd)={vdd_start} v(xcore.xrect.mid1)={vdd_start/3} v(xcore.xrect.mid2)={2*vdd_start/3}
-+ v(xcore.xrect.bn1)={vdd_start/3} v(xcore.xrect.bn2)={2*vdd_start/3} v(xcore.xrect.bn3)={vdd_start}
-+ v(xcore.xrect.bp1)=0 v(xcore.xrect.bp2)={vdd_start/3} v(xcore.xrect.bp3)={2*vdd_start/3}
-+ v(xcore.xrect.gn_p1)={vdd_start/3} v(xcore.xrect.gn_n1)={vdd_start/3}
-+ v(xcore.xrect.gn_p2)={2*vdd_start/3} v(xcore.xrect.gn_n2)={2*vdd_start/3}
-+ v(xcore.xrect.gn_p3)={vdd_start} v(xcore.xrect.gn_n3)={vdd_start}
-+ v(xcore.xrect.gp_p1)=0 v(xcore.xrect.gp_n1)=0
-+ v(xcore.xrect.gp_p2)={vdd_start/3} v(xcore.xrect.gp_n2)={vdd_start/3}
-+ v(xcore.xrect.gp_p3)={2*vdd_start/3} v(xcore.xrect.gp_n3)={2*vdd_start/3}
-+ v(xcore.xrect.det)=0.8 v(xcore.xrect.bias_off)=0 v(xcore.xrect.bias_on)={vdd_start}
-+ v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
++ v(xcore.xrect.bn1)=0.48 v(xcore.xrect.bn2)={vdd_start/3+0.48} v(xcore.xrect.bn3)={2*vdd_start/3+0.48}
++ v(xcore.xrect.bp1)={vdd_start/3-0.5} v(xcore.xrect.bp2)={2*vdd_start/3-0.5} v(xcore.xrect.bp3)={vdd_start-0.5}
++ v(xcore.xrect.gn_p1)=0.48 v(xcore.xrect.gn_n1)=0.48 v(xcore.xrect.gp_p1)={vdd_start/3-0.5} v(xcore.xrect.gp_n1)={vdd_start/3-0.5}
++ v(xcore.xrect.gn_p2)={vdd_start/3+0.48} v(xcore.xrect.gn_n2)={vdd_start/3+0.48} v(xcore.xrect.gp_p2)={2*vdd_start/3-0.5} v(xcore.xrect.gp_n2)={2*vdd_start/3-0.5}
++ v(xcore.xrect.gn_p3)={2*vdd_start/3+0.48} v(xcore.xrect.gn_n3)={2*vdd_start/3+0.48} v(xcore.xrect.gp_p3)={vdd_start-0.5} v(xcore.xrect.gp_n3)={vdd_start-0.5}
 .options method=gear reltol=1e-3 num_threads=1
 .save v(vdd) v(demod_out) v(env) v(xcore.env_det) v(xcore.xslc.avg)
 

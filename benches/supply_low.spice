@@ -1,7 +1,7 @@
 * supply at drive 1
 .include benches/link.spice
 .include benches/drive.spice
-.param period=1.0846e-9 vdd_start=1.33
+.param period=1.0846e-9 vdd_start=1.40
 
 * reader envelope, 20 cycle ramp to drive 1
 venv env 0 pwl(0 0 {20*period} {emf1})
@@ -11,15 +11,13 @@ xrect coil_p coil_n vdd 0 rectifier
 xres vdd 0 reservoir
 iload vdd 0 40u
 
-* start near the settled supply, with the rectifier's bias already switched in
+* start near the settled supply, with the offsets of the rectifier's pumps already built up
 .ic v(vdd)={vdd_start} v(xrect.mid1)={vdd_start/3} v(xrect.mid2)={2*vdd_start/3}
-+ v(xrect.bn1)={vdd_start/3} v(xrect.bn2)={2*vdd_start/3} v(xrect.bn3)={vdd_start}
-+ v(xrect.bp1)=0 v(xrect.bp2)={vdd_start/3} v(xrect.bp3)={2*vdd_start/3}
-+ v(xrect.gn_p1)={vdd_start/3} v(xrect.gn_n1)={vdd_start/3} v(xrect.gn_p2)={2*vdd_start/3}
-+ v(xrect.gn_n2)={2*vdd_start/3} v(xrect.gn_p3)={vdd_start} v(xrect.gn_n3)={vdd_start}
-+ v(xrect.gp_p1)=0 v(xrect.gp_n1)=0 v(xrect.gp_p2)={vdd_start/3} v(xrect.gp_n2)={vdd_start/3}
-+ v(xrect.gp_p3)={2*vdd_start/3} v(xrect.gp_n3)={2*vdd_start/3}
-+ v(xrect.det)=0.8 v(xrect.bias_off)=0 v(xrect.bias_on)={vdd_start}
++ v(xrect.bn1)=0.48 v(xrect.bn2)={vdd_start/3+0.48} v(xrect.bn3)={2*vdd_start/3+0.48}
++ v(xrect.bp1)={vdd_start/3-0.5} v(xrect.bp2)={2*vdd_start/3-0.5} v(xrect.bp3)={vdd_start-0.5}
++ v(xrect.gn_p1)=0.48 v(xrect.gn_n1)=0.48 v(xrect.gp_p1)={vdd_start/3-0.5} v(xrect.gp_n1)={vdd_start/3-0.5}
++ v(xrect.gn_p2)={vdd_start/3+0.48} v(xrect.gn_n2)={vdd_start/3+0.48} v(xrect.gp_p2)={2*vdd_start/3-0.5} v(xrect.gp_n2)={2*vdd_start/3-0.5}
++ v(xrect.gn_p3)={2*vdd_start/3+0.48} v(xrect.gn_n3)={2*vdd_start/3+0.48} v(xrect.gp_p3)={vdd_start-0.5} v(xrect.gp_n3)={vdd_start-0.5}
 .options method=gear reltol=1e-3
 .save v(vdd) v(coil_p) v(coil_n)
 

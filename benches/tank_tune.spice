@@ -19,6 +19,11 @@ cenvelope coil_p coil_n 50f
 cmodulator coil_p coil_n 0.15p
 
 .ic v(vdd)={vdd_start} v(xrect.mid1)={vdd_start/3} v(xrect.mid2)={2*vdd_start/3}
++ v(xrect.bn1)=0.48 v(xrect.bn2)={vdd_start/3+0.48} v(xrect.bn3)={2*vdd_start/3+0.48}
++ v(xrect.bp1)={vdd_start/3-0.5} v(xrect.bp2)={2*vdd_start/3-0.5} v(xrect.bp3)={vdd_start-0.5}
++ v(xrect.gn_p1)=0.48 v(xrect.gn_n1)=0.48 v(xrect.gp_p1)={vdd_start/3-0.5} v(xrect.gp_n1)={vdd_start/3-0.5}
++ v(xrect.gn_p2)={vdd_start/3+0.48} v(xrect.gn_n2)={vdd_start/3+0.48} v(xrect.gp_p2)={2*vdd_start/3-0.5} v(xrect.gp_n2)={2*vdd_start/3-0.5}
++ v(xrect.gn_p3)={2*vdd_start/3+0.48} v(xrect.gn_n3)={2*vdd_start/3+0.48} v(xrect.gp_p3)={vdd_start-0.5} v(xrect.gp_n3)={vdd_start-0.5}
 .options method=gear reltol=1e-3
 .save v(coil_p) v(coil_n) i(vcoil) i(vrect) v(vdd)
 .tran {period/64} {3000*period} {2900*period} {period/64}

@@ -76,19 +76,18 @@ def model_header():
              "rescap/res_typical__cap_typical__lin.spice"]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {kit / name}" for name in files]
+    lines.append(f".include {ROOT / 'build/models/kit_junctions.spice'}")
     lines += [".temp 27", ".options num_threads=1"]
     return "\n".join(lines)
 
 
-UPPER_START = """* start on the upper operating point, with the rectifier's bias already switched in
+UPPER_START = """* start on the upper operating point, with the offsets of the rectifier's pumps already built up
 .ic v(vdd)={vdd:.4f} v(xrect.mid1)={third:.4f} v(xrect.mid2)={two_thirds:.4f}
-+ v(xrect.bn1)={third:.4f} v(xrect.bn2)={two_thirds:.4f} v(xrect.bn3)={vdd:.4f}
-+ v(xrect.bp1)=0 v(xrect.bp2)={third:.4f} v(xrect.bp3)={two_thirds:.4f}
-+ v(xrect.gn_p1)={third:.4f} v(xrect.gn_n1)={third:.4f} v(xrect.gn_p2)={two_thirds:.4f}
-+ v(xrect.gn_n2)={two_thirds:.4f} v(xrect.gn_p3)={vdd:.4f} v(xrect.gn_n3)={vdd:.4f}
-+ v(xrect.gp_p1)=0 v(xrect.gp_n1)=0 v(xrect.gp_p2)={third:.4f} v(xrect.gp_n2)={third:.4f}
-+ v(xrect.gp_p3)={two_thirds:.4f} v(xrect.gp_n3)={two_thirds:.4f}
-+ v(xrect.det)=0.8 v(xrect.bias_off)=0 v(xrect.bias_on)={vdd:.4f}"""
++ v(xrect.bn1)=0.48 v(xrect.bn2)={third_n:.4f} v(xrect.bn3)={two_thirds_n:.4f}
++ v(xrect.bp1)={third_p:.4f} v(xrect.bp2)={two_thirds_p:.4f} v(xrect.bp3)={vdd_p:.4f}
++ v(xrect.gn_p1)=0.48 v(xrect.gn_n1)=0.48 v(xrect.gp_p1)={third_p:.4f} v(xrect.gp_n1)={third_p:.4f}
++ v(xrect.gn_p2)={third_n:.4f} v(xrect.gn_n2)={third_n:.4f} v(xrect.gp_p2)={two_thirds_p:.4f} v(xrect.gp_n2)={two_thirds_p:.4f}
++ v(xrect.gn_p3)={two_thirds_n:.4f} v(xrect.gn_n3)={two_thirds_n:.4f} v(xrect.gp_p3)={vdd_p:.4f} v(xrect.gp_n3)={vdd_p:.4f}"""
 
 
 def simulate(name, emf, vdd):
@@ -96,7 +95,10 @@ def simulate(name, emf, vdd):
     if vdd is None:
         start, uic = "* settle from a cold start", " uic"
     else:
-        start, uic = UPPER_START.format(vdd=vdd, third=vdd / 3, two_thirds=2 * vdd / 3), ""
+        start, uic = UPPER_START.format(vdd=vdd, third=vdd / 3, two_thirds=2 * vdd / 3,
+                                        third_n=vdd / 3 + 0.48, two_thirds_n=2 * vdd / 3 + 0.48,
+                                        third_p=vdd / 3 - 0.5, two_thirds_p=2 * vdd / 3 - 0.5,
+                                        vdd_p=vdd - 0.5), ""
     deck = DECK.format(header=model_header(), root=ROOT, ramp=20 * PERIOD, emf=emf, start=start, uic=uic,
                        stop=CYCLES * PERIOD, period=PERIOD)
     path = WORK / f"{name}.sp"
@@ -134,12 +136,10 @@ def main():
     (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     os.environ["OMP_NUM_THREADS"] = "1"
 
-    # find both levels, one search on each core
-    # The rectifier has a lower operating point near 0.6 V, which a cold start at drive 1 reaches, so drive 1
-    # is found on the upper one, and so is the 0.5 V level.
+    # find both levels, one search on each core, each run starting near its settled supply
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(solve, "drive1", 0.600, 0.103, 0.106, 1.30)
-        lowest = pool.submit(solve, "drive_min", 0.500, 0.094, 0.097, 1.20)
+        first = pool.submit(solve, "drive1", 0.600, 0.102, 0.104, 1.40)
+        lowest = pool.submit(solve, "drive_min", 0.500, 0.086, 0.089, 1.25)
         emf1, swing1, vdd1 = first.result()
         try:
             emf_min, swing_min, vdd_min = lowest.result()

@@ -78,6 +78,26 @@ parasitic models' series resistance of 900 per unit of area, written into build/
 The quiescent run now takes 8 s and the powerup run 6 s (signoff sim, tt), and supply_low takes 204 s
 instead of 497 s (signoff sim, tt, against the CI run of commit 010f00f).
 
+**The stack had a lower operating point at drive 1, which a cold start found.** Started on its upper
+operating point, the previous cell held 1.320 V at tt (CI run of commit 010f00f), but from cold the same
+drive left VDD near 0.62 V (scratch run, tt, 20 pF stand-in). Two causes were found. The stack delivered
+only 34 uA with VDD at 0 V, less than the 40 uA load, because the gates swung only 0.28 V each way and the
+clamps never turned on. Above that, each cell's offset came from its own stage voltage, so a lagging cell
+lost its drive (mid1 fell to -0.03 V with VDD forced at 0.6 V). Each gate pair is now biased by a small
+three-diode pump of native devices on the coil, referenced to its switch's source, which gives about
+0.5 V at any supply and nothing without a carrier. That made the carrier detector and the bias switches
+unnecessary, and they were removed. From cold with 560 pF and 40 uA, VDD reaches 1.2 V after 9.25 us
+and settles at 1.408 V with a 0.601 V swing (scratch runs, tt). Tried on the way: peak detectors from
+each gate pair into its own bias node (68, 43 and 17 uA at 0, 0.6 and 1.2 V forced, too little because the
+clamps hold the gate level down); two-diode pumps (24 uA at 1.2 V); 400 kOhm bias resistors with 2 um
+clamps (reached 1.2 V but settled at 1.26 V, as the clamps pulled the offset back); 0.42 um clamps (the
+cells conducted backwards); native diodes at L = 0.5 um (5.5 uA of reverse leakage, against 0.2 uA at
+0.9 um).
+
+**The 0.5 V level could not be calibrated.** With the previous cell the stack collapsed from its upper
+point at 0.081 V of EMF and ngspice stopped with a time step too small at mid1 (calibration runs, tt).
+With the pumped offsets the calibration finds it at 0.086 V of EMF on its first run.
+
 ## Reservoir
 
 **mult= on a kit capacitor is ignored.** The kit's MIM subcircuit uses mult for mismatch only, so a
@@ -95,23 +115,6 @@ phase margin of 68.7 degrees at tt (limiter_loop, tt).
 
 **The idle current was over budget.** The first gain stage drew more than 0.5 uA at 1.5 V. A 4/1 sense
 device in weak inversion and a 1:20 mirror give 0.37 uA at 1.5 V tt (scratch operating point).
-
-## Open failures
-
-**The rectifier has two operating points at drive 1, and a cold start finds the lower one.** Started on
-its upper operating point, the stack holds 1.328 V with a 0.599 V swing (calibration run, tt, 20 pF
-stand-in), and the supply_low bench reads 1.320 V at tt (CI run of commit 010f00f). From cold, the same
-drive leaves VDD near 0.62 V (scratch run, tt, 20 pF stand-in, 0.104 V of EMF), so the start-up and
-first-command rows are unmet. The attempts to cross the gap between the two points are the bias sources
-listed above: offsets from the stage outputs, from a switched divider and from threshold diodes, a native
-booster, doubled devices, clamps alone, and clamps with the switched offsets, which is the present cell.
-Clamping the gates to each cell's input common mode instead (scratch run, tt) lowered the upper point to
-0.96 V and was not kept. The rows stay pending.
-
-**The 0.5 V level cannot be calibrated.** At 0.081 V of EMF the stack collapses from its upper point,
-and ngspice stops with a time step too small at mid1; from cold it stops at 0.22 to 0.33 us for EMFs of
-0.086 to 0.095 V (calibration runs, tt). The calibration writes drive 1 alone, and supply_min is out of
-the configuration.
 
 ## Pad pull-down
 
