@@ -5,9 +5,8 @@ quiescent supply current, no carrier
 .include build/logic/test_controller.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply ramped to the corner VDD through 100 Ohm, then held
-vsup sup 0 pwl(0 0 10u {vdd})
-rsup sup vdd 100
+* tester forces the vdd pad, ramped to the corner VDD and then held
+vsup vdd 0 pwl(0 0 10u {vdd})
 
 * no carrier
 venv env 0 0

@@ -22,12 +22,12 @@ iload vdd 0 40u
 .save v(vdd) v(coil_p) v(coil_n)
 
 * A step of a 64th of a period is needed, because a 30th reads VDD about 20 mV high.
-.tran {period/64} {6000*period} 0 {period/64}
+.tran {period/64} {23000*period} 0 {period/64}
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
-let t2 = 6000*1.0846e-9
+let t2 = 23000*1.0846e-9
 let t1 = t2 - 100*1.0846e-9
 let t0 = t1 - 1000*1.0846e-9
 let t0b = t0 + 100*1.0846e-9

@@ -6,8 +6,9 @@ requirements and the plan. They worked concrete cases by hand and ran no simulat
 was fixed in the plan, and the table gives the test or run that covers it and the figure that run gives
 now. A second reading of the plan found four more cases, which follow the first table.
 
-Figures name their run. The CI run of commit 010f00f is the clean-clone run of ``.ci/run`` described in
-doc/cpu.md, and a scratch run is a deck outside the project that simulates one block at one condition.
+Figures name their run. The full sign-off run of commit 699fb77 is ``signoff run`` of the whole
+configuration on that commit, whose times are in doc/cpu.md, and a scratch run is a deck outside the
+project that simulates one block at one condition.
 
 First review
 ------------
@@ -26,32 +27,32 @@ First review
        instead of 0.60 V, and a rectifier budgeted at 1.32 V at tt gives 1.0 to 1.15 V.
      - Blocks supply_at_low_input, startup and first_command at ss_cold
      - Rectifier budget set on the detuned swing (1.25 V from 0.50 V at ss_cold)
-     - supply_at_low_input at every corner. At tt, 1.320 V from a 0.599 V swing (CI run of commit 010f00f); ss_cold not measured yet.
+     - supply_at_low_input at every corner. 1.406 V from a 0.600 V swing at tt, 1.201 V from a 0.565 V swing at ss_cold and 1.217 V from a 0.533 V swing at ff_hot (the full sign-off run of commit 699fb77).
    * - R2
      - A drive-1 notch leaves the reservoir to carry 42 uA for 3.2 us, and 300 pF droops below the
        slicer's floor.
      - Blocks the drive-1 notch rows and first_command
      - Reservoir of at least 500 pF (560 pF at tt), slicer working down to 0.8 V
-     - notch rows at drive 1, frontend.vdd_notch_min_v. The reservoir is 560 pF at tt. VDD falls from 1.285 V to 0.896 V across the drive-1 notch at tt (notch, signoff sim at tt); ss_cold timed out.
+     - notch rows at drive 1, frontend.vdd_notch_min_v. The reservoir is 560 pF at tt. The lowest VDD of the drive-1 notch is 1.124 V at tt, 0.797 V at ss_cold and 0.998 V at ff_hot, and each gives one pulse (the full sign-off run of commit 699fb77).
    * - R3
      - Stacked pfet diodes move about 0.7 V over four devices between the corners, against a
        1.30 to 1.90 V window.
      - Blocks supply_at_high_input at ss_cold or supply_at_low_input at ff_hot
      - A temperature-compensated chain with a gain stage. The chain here is one long pfet diode on a
        res_high_po drop, since two diodes put the knee above 2 V in this kit.
-     - supply_at_high_input and quiescent_current. Peak VDD 1.756, 1.833 and 1.644 V at tt, ss_cold and ff_hot (CI run of commit 010f00f). The limiter alone draws 0.37 uA at 1.5 V tt (scratch operating point).
+     - supply_at_high_input and quiescent_current. Peak VDD 1.756, 1.834 and 1.644 V at tt, ss_cold and ff_hot, and 1.181 uA of quiescent current at tt (the full sign-off run of commit 699fb77). The limiter alone draws 0.37 uA at 1.5 V tt (scratch operating point).
    * - R4
      - From cold at drive 4, VDD crosses the clamp in about 10 ns while a gain stage biased at a few
        microamperes needs about 18 ns.
      - Costs the 50 mV margin at ss_cold
      - The budget is the peak of a cold start, the gain stage's current grows above the knee, and a
        0.5 pF speed-up capacitor passes fast VDD edges to it
-     - supply_high.vdd_peak_v, limiter_loop. Peaks as R3 (CI run of commit 010f00f). Phase margin 68.7 degrees at tt (limiter_loop, signoff sim at tt).
+     - supply_high.vdd_peak_v, limiter_loop. Peaks as R3. Phase margin 68.7, 67.4 and 71.2 degrees at tt, ss_cold and ff_hot (the full sign-off run of commit 699fb77).
    * - R5
      - At drive 4 and ff_hot the notch dip is only 15 to 25% of the clamped tank amplitude.
      - Blocks the drive-4 notch rows
      - Slicer referenced to the envelope's own average, budgeted on a 15% dip
-     - notch rows at drive 4. One pulse of 2.922 us at tt and 2.912 us at ff_hot at drive 4 (CI run of 010f00f and signoff sim at ff_hot); ss_cold timed out.
+     - notch rows at drive 4. One pulse of 2.521, 2.641 and 2.739 us at tt, ss_cold and ff_hot (the full sign-off run of commit 699fb77).
    * - R6
      - A slicer whose bias never starts leaves demod_out low, and one low level counts as a pulse.
      - Lets first_command pass falsely
@@ -64,13 +65,13 @@ First review
      - Lets start-up and first_command pass on another circuit
      - Asynchronous reset from test_en, pads floating behind pull-downs in frontend, a powerup bench
        with the flip-flops started at 1
-     - powerup.stray_outputs at every corner. 0 at tt, ss_cold and ff_hot (scratch decks with the rectifier's well-junction resistance removed, see doc/failures.md).
+     - powerup.stray_outputs at every corner. 0 at tt, ss_cold and ff_hot (the full sign-off run of commit 699fb77).
    * - R8
      - With VDD forced to 1.95 V at ff_hot the shunt sinks milliamps, and the force line's drop reads
        as test-pin error.
      - Costs most of the 1% margin at ff_hot
      - Force and sense at the pad, the limiter active in test mode, its current listed
-     - test_pin_error at ff_hot, testpin.idd_ma. 8.54 mA of supply current and 0.031% test-pin error at 1.95 V and ff_hot (scratch decks with the rectifier's well-junction resistance removed, see doc/failures.md).
+     - test_pin_error at ff_hot, testpin.idd_ma. At most 8.57 mA of supply current and 0.158% test-pin error over 30 samples at 1.95 V and ff_hot (the full sign-off run of commit 699fb77).
 
 Second review
 -------------
@@ -88,9 +89,9 @@ Second review
      - Nothing sets the coil's DC level, so a short bench starts with the coil at 0 V and overstates
        the switch's gate drive.
      - Overstates backscatter_depth
-     - Two 200 kOhm res_high_po resistors from coil_p and coil_n to gnd in tank_cap, the only DC path
+     - Two 200 kOhm res_high_po resistors from coil_p and coil_n to ground in tank_cap, the only DC path
        of the coil. link.spice has none.
-     - backscatter. The bias resistors are in tank_cap, and link.spice holds no DC path. The corners of backscatter are not measured yet.
+     - backscatter. The bias resistors are in tank_cap, and link.spice holds no DC path. The depth is 54.2% at tt, 25.3% at ss_cold (unmet, pending) and 55.4% at ff_hot (the full sign-off run of commit 699fb77).
    * - C2
      - A command has several notches in a row, and the reservoir is budgeted for one, so VDD starts
        each notch lower.
@@ -104,11 +105,11 @@ Second review
      - Overstates backscatter_depth for long replies
      - The depth is read at the end of the third 3.125 us on-time of a 160 kHz reply, with the gate
        on the sagging VDD
-     - backscatter. The modulator switch is eight 4 um fingers, sized for about 57% depth with the gate sagged to 0.8 V (scratch run of the uplink block, tt); the bench figure at the corners is not measured yet.
+     - backscatter. The modulator switch is eight 4 um fingers. The depth at the end of the third on-time is 54.2% at tt, 25.3% at ss_cold (unmet, pending) and 55.4% at ff_hot (the full sign-off run of commit 699fb77).
    * - C4
      - The tester forces 1.95 V on a fast, hot die whose limiter clamps low, and the shunt current's
        drop on shared rails reads as test-pin error.
      - Fails good dies at sort
      - The shunt is sized to limit its current at the forced supply, the divider has its own routes
        to the pads, and the testbench includes the pad and route resistances
-     - testpin.error_pct and idd_ma at ff_hot. At 1.95 V and ff_hot the core supply drops 3.8 mV while the divider's supply stays within 67 uV of the pad, and the error is 0.031% (scratch decks with the rectifier's well-junction resistance removed, see doc/failures.md). The ground routes carry no current yet, because ngspice makes gnd global (pending).
+     - testpin.error_pct and idd_ma at ff_hot. Every cell's ground port is named vss, so the ground routes carry the shunt's current in the bench. The worst error over 30 samples is 0.156%, 0.168% and 0.158% at tt, ss_cold and ff_hot, with up to 8.57 mA of supply current at ff_hot (the full sign-off run of commit 699fb77).

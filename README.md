@@ -31,23 +31,32 @@ sky130_fd_sc_hd, and the measurements are Python.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 010f00f, read from its run
-folders before that run had finished; a row with no figure had not finished or is not built yet. The
-whole list of what is open, with reasons, is signoff/pending. This first cut is not signed off.
+The figures below come from spec/table.md of the full sign-off run of commit 699fb77 (`signoff run` of
+the whole configuration). Every row is judged on the schematic with estimated wire loads, so nothing here
+is signed off yet. signoff/pending lists what is open, with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.320 V | time-out | 1.198 V (unmet) |
-| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.599 V | | |
-| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.756 V | 1.833 V | 1.644 V |
-| Start-up from cold, whole circuit | at most 30 us | unmet: VDD settles near 0.62 V in a scratch cold start of the rectifier (20 pF stand-in) | | |
-| Backscatter depth | at least 30% | time-out | time-out | time-out |
-| Notch pulse count and width | 1 pulse, 2.25 to 3.75 us | | | |
-| Test pin against VDD/4 | within 1% | | | |
-| Quiescent current at 1.5 V | at most 3 uA | time-out in signoff sim at tt; 1.161 uA in a scratch deck with the junction resistance removed | | |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.406 V | 1.081 V (see below) | 1.217 V |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.600 V | | |
+| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.756 V | 1.834 V | 1.644 V |
+| Start-up from cold, whole circuit | at most 30 us | 10.18 us | never reaches 1.2 V | 10.25 us |
+| First command, whole circuit | 1 pulse | 1 | 0 | 1 |
+| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.186 us | no pulse | 3.202 us |
+| Backscatter depth | at least 30% | 54.2% | 25.3% | 55.4% |
+| Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 1 and 1 | 1 and 1 |
+| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.00 and 2.52 us | 2.72 and 2.64 us | 3.08 and 2.74 us |
+| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.156% | 0.168% | 0.158% |
+| Quiescent current at 1.5 V | at most 3 uA | 1.181 uA | | |
+| Limiter phase margin | at least 45 degrees | 68.7 | 67.4 | 71.2 |
+| Stray controller outputs at power-up (project row) | 0 | 0 | 0 | 0 |
+| Conversion efficiency (stretch) | at least 35% | 68.6% | | |
+| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.040 V | | |
 
-The start-up row is unmet because a cold start at drive 1 settles on the rectifier's lower operating
-point. doc/failures.md records the attempts, and doc/design_review.rst the review.
+The slow corner is short of supply. From cold the whole circuit settles near 1.065 V at ss_cold. The
+full run read 1.201 V there from supply_low while VDD was still falling from its 1.40 V start, so that
+bench now runs 25 us, and its ss_cold figure of 1.081 V comes from `signoff sim` of that bench alone. The backscatter depth at ss_cold is short for the same reason, because the switch's gate is
+VDD. doc/failures.md records the design failures met on the way, and doc/design_review.rst the review.
 
 ## Getting started
 
@@ -74,7 +83,7 @@ signoff/pending, which `make test` prints at the end of every run.
 |---|---|---|
 | coil_p, coil_n | analog | Coil terminals, tank and rectifier input |
 | vdd | supply | Harvested supply, 1.2 to 1.95 V, forced by the tester in test mode |
-| gnd | ground | Substrate and rectifier reference |
+| gnd | ground | Substrate and rectifier reference (every cell's ground port is named vss) |
 | demod_out | output | 1 while the carrier is present, 0 during a notch |
 | mod_in | input | 1 turns the backscatter switch on |
 | test_en | input, pulled down | 0 holds the test controller in reset |
@@ -96,7 +105,7 @@ and the controller in reset.
 | rtl/ | The test-mode controller |
 | benches/ | One ngspice deck a figure group, the link model and the generated drive levels |
 | measure/ | Pulse, PIE and efficiency measurements, run as the benches' post scripts |
-| scripts/ | Synthesis, netlisting of the controller and drive calibration |
+| scripts/ | Synthesis, netlisting of the controller, drive calibration and the well-junction models |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
 | doc/ | Design review, design failures and CPU times |
 | tests/ | Tests of the measurement code, their cases and the planted faults |

@@ -1,26 +1,33 @@
 # CPU time
 
-The times below are wall-clock seconds of single runs, each on one core, taken from the run folders of
-the clean-clone run of `.ci/run` on commit 010f00f (eight cores, with two other simulations sharing the
-machine for its first minutes). That run had not finished when this page was written, so the benches
-that had not finished are listed as not measured. Its whole time is therefore not known yet.
+The times below are wall-clock seconds of single runs, each on one core, from the full sign-off run of
+commit 699fb77 (`signoff run` with six parallel runs on the eight-core machine, which another simulation
+shared for its first 40 minutes). That run took 49.5 minutes in all, of which the three frontend runs,
+started last, took the final 32. The bench order now starts frontend first, so the three frontend runs
+set the length of a whole run.
 
 | Bench | Corner | Simulated | Seconds |
 |---|---|---|---|
-| supply_low | tt | 6000 cycles | 497 |
-| supply_high | tt | 9220 cycles | 358 |
-| supply_high | ss_cold | 9220 cycles | 771 |
-| supply_high | ff_hot | 9220 cycles | 715 |
-| supply_low | ff_hot | 6000 cycles | about 1150 |
-| supply_low | ss_cold | 6000 cycles | time-out at 1800 |
-| backscatter | every corner | 5.5 carrier half-bits | time-out at 1800 |
-| notch | both drives | 11064 cycles | not measured |
-| frontend | every corner | 46117 cycles | not measured |
-| testpin, quiescent, powerup | every corner | 60, 60 and 30 us without a carrier | not measured |
+| frontend | tt, ss_cold, ff_hot | 46117 cycles | 1942, 1886, 1917 |
+| notch | tt, ss_cold, ff_hot at drive 1 | 11064 cycles | 296, 292, 332 |
+| notch | tt, ss_cold, ff_hot at drive 4 | 11064 cycles | 325, 372, 365 |
+| backscatter | tt, ss_cold, ff_hot | 11988 cycles | 321, 331, 326 |
+| supply_high | tt, ss_cold, ff_hot | 9220 cycles | 157, 164, 165 |
+| supply_low | tt, ss_cold, ff_hot | 6000 cycles | 161, 160, 154 |
+| supply_min | tt | 6000 cycles | 205 |
+| pce | tt | 6000 cycles | 173 |
+| testpin | 30 samples at each corner | 64 us without a carrier | 606, 701, 904 for 30 runs (at most 41 a run) |
+| quiescent | tt | 60 us without a carrier | 12 |
+| powerup | tt, ss_cold, ff_hot | 30 us without a carrier | 8, 7, 9 |
+| limiter_loop | every corner | AC analysis | 1 |
 
-The rectifier dominates the cost. With its clamps, bias switches and carrier detector it holds 49
-transistors, and a scratch run of the rectifier and tank alone ran 730 time points a second, against
-3400 for the first cut of 16 transistors. The carrier-free runs of the whole circuit took about 500 s each
-in scratch runs at tt, because the controller at transistor level and a charge tolerance of 1e-18 keep the
-step short. The architecture budgets 13 s for each of the 90 testpin runs, so testpin is cut at one minute
-a run (`minutes = 1`) and is listed as pending, and frontend is allowed 45 minutes a run.
+supply_low and supply_min now run 23000 cycles (25 us), because 6000 cycles left the ss_cold supply still
+falling by 23 mV per 1000 cycles. That adds about 450 s to each of those runs, which finish well inside
+the frontend runs.
+
+The front end holds about 120 transistors, and the kit's BSIM4 models cost about 1.5 ms a time point. At
+the default relative tolerance of 1e-3, the co-simulated controller holds the step near a fortieth of a
+carrier period, twice as many points as the same netlist without it, so the frontend bench sets a
+tolerance of 3e-3 and reaches its step limit of a twentieth of a period. The architecture budgets
+25 minutes of CPU for all three frontend runs, against about 96 minutes here, and the whole CI run is
+therefore longer than its 30-minute target (pending as ci_duration).

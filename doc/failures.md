@@ -94,9 +94,23 @@ clamps (reached 1.2 V but settled at 1.26 V, as the clamps pulled the offset bac
 cells conducted backwards); native diodes at L = 0.5 um (5.5 uA of reverse leakage, against 0.2 uA at
 0.9 um).
 
+A second fix was tried alongside. Each cell's storage was split into two halves, both gate pairs were
+clamped to the centre node with 4/0.35 um lvt clamps, and a switched 2 x 400 kOhm divider held that centre.
+VDD reached 1.2 V after 15.6 us from cold and settled near 1.37 V, but with a 0.574 V swing and 1.07 pF of
+input capacitance (scratch runs, tt), so the pumped offsets were kept. On the way, a full cell voltage of
+offset through the clamp sources settled at 1.194 V because the devices conducted backwards, and
+offsets referenced to diodes on floating nodes collapsed to -0.34 V when the carrier arrived (scratch runs,
+tt, 20 pF stand-in).
+
 **The 0.5 V level could not be calibrated.** With the previous cell the stack collapsed from its upper
 point at 0.081 V of EMF and ngspice stopped with a time step too small at mid1 (calibration runs, tt).
 With the pumped offsets the calibration finds it at 0.086 V of EMF on its first run.
+
+**VDD did not recover after the tank was shorted or notched.** In backscatter at tt VDD fell from 1.255 V
+to 0.440 V by the end of the 6.25 us on-time and kept falling through the off half-bit, so the depth was
+3.8% (the signoff deck run by plain ngspice, with the previous rectifier). The stack dropped to its lower
+operating point once its supply sagged. With the pumped offsets the depth is 54.2% at tt, and the lowest
+VDD of a drive-1 notch is 1.124 V (full sign-off run of commit 699fb77).
 
 ## Reservoir
 
@@ -128,13 +142,6 @@ with the pad high at ss_cold, tt and ff_hot (scratch runs).
 **The flip-flops missed a clock edge at ff_hot.** With 5 ns steps across the 10 ns clock edge, the
 controller's first flip-flop missed an edge and testpin read 99.9% error; with 1 ns steps it is correct.
 The benches set a charge tolerance of 1e-18 and a breakpoint every nanosecond around each edge.
-
-
-**VDD does not recover after the tank is shorted or notched.** In backscatter at tt VDD fell from 1.255 V
-to 0.440 V by the end of the 6.25 us on-time and kept falling through the off half-bit, so the depth is
-3.8% (the signoff deck run by plain ngspice). After a drive-1 notch VDD fell from 1.016 V to 0.862 V
-(notch, tt). The rectifier drops to its lower operating point once its supply sags, which no switch
-width mends; it is open with the start-up rows.
 
 **The control register missed its update edge in one mismatch sample in four.** The pad clock reached all
 seven flip-flops with its 10 ns edge. Their switching thresholds differ by mismatch, so the counter flipped
