@@ -22,7 +22,7 @@ set the length of a whole run.
 | limiter_loop | every corner | AC analysis | 1 |
 
 supply_low and supply_min now run 23000 cycles (25 us), because 6000 cycles left the ss_cold supply still
-falling by 23 mV per 1000 cycles. That adds about 450 s to each of those runs, which finish well inside
+falling by 23 mV per 1000 cycles. Such a run now takes about 800 s (signoff sim of supply_low at ss_cold), which finishes well inside
 the frontend runs.
 
 The front end holds about 120 transistors, and the kit's BSIM4 models cost about 1.5 ms a time point. At
