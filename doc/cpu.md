@@ -1,10 +1,15 @@
 # CPU time
 
+The clean-clone run of `.ci/run` on commit d27c5c9 took 55 minutes on eight cores, of which `make test`
+took 3307 s, and ended SIGNOFF OPEN with every failure on the pending list. That is longer than the
+30-minute target, which stays open as ci_duration in signoff/pending.
+
 The times below are wall-clock seconds of single runs, each on one core, from the full sign-off run of
 commit 699fb77 (`signoff run` with six parallel runs on the eight-core machine, which another simulation
 shared for its first 40 minutes). That run took 49.5 minutes in all, of which the three frontend runs,
-started last, took the final 32. The bench order now starts frontend first, so the three frontend runs
-set the length of a whole run.
+started last, took the final 32. signoff starts the frontend runs after most of the others whatever the
+order of the benches in the configuration, so a whole run takes about the other benches' share of the
+cores plus one frontend run.
 
 | Bench | Corner | Simulated | Seconds |
 |---|---|---|---|
