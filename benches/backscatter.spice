@@ -30,6 +30,7 @@ rreply reply mod_in 50
 + v(xcore.xrect.gn_p1)=0.48 v(xcore.xrect.gn_n1)=0.48 v(xcore.xrect.gp_p1)={vdd_start/3-0.5} v(xcore.xrect.gp_n1)={vdd_start/3-0.5}
 + v(xcore.xrect.gn_p2)={vdd_start/3+0.48} v(xcore.xrect.gn_n2)={vdd_start/3+0.48} v(xcore.xrect.gp_p2)={2*vdd_start/3-0.5} v(xcore.xrect.gp_n2)={2*vdd_start/3-0.5}
 + v(xcore.xrect.gn_p3)={2*vdd_start/3+0.48} v(xcore.xrect.gn_n3)={2*vdd_start/3+0.48} v(xcore.xrect.gp_p3)={vdd_start-0.5} v(xcore.xrect.gp_n3)={vdd_start-0.5}
++ v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options method=gear reltol=1e-3 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n) v(xcore.mod_gate)
 

@@ -29,6 +29,7 @@ xload demod_out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 + v(xcore.xrect.gn_p1)=0.48 v(xcore.xrect.gn_n1)=0.48 v(xcore.xrect.gp_p1)={vdd_start/3-0.5} v(xcore.xrect.gp_n1)={vdd_start/3-0.5}
 + v(xcore.xrect.gn_p2)={vdd_start/3+0.48} v(xcore.xrect.gn_n2)={vdd_start/3+0.48} v(xcore.xrect.gp_p2)={2*vdd_start/3-0.5} v(xcore.xrect.gp_n2)={2*vdd_start/3-0.5}
 + v(xcore.xrect.gn_p3)={2*vdd_start/3+0.48} v(xcore.xrect.gn_n3)={2*vdd_start/3+0.48} v(xcore.xrect.gp_p3)={vdd_start-0.5} v(xcore.xrect.gp_n3)={vdd_start-0.5}
++ v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options method=gear reltol=1e-3 num_threads=1
 .save v(vdd) v(demod_out) v(env) v(xcore.env_det) v(xcore.xslc.avg)
 

@@ -162,3 +162,9 @@ VDD, which a supply that never rises also meets. The bench now gives no figure w
 subcircuit, so the ground routes of salvage_frontend, rwgnd and rwgdiv, carried no current and the test pin
 was judged without its ground drop. Every cell's ground port is now vss. The salvage_frontend port keeps the
 name gnd, because it is the pad.
+
+**The notch and backscatter benches lost their envelope start.** When their starting voltages were
+rewritten for the pumped rectifier, the continuation line that starts the envelope detector and the
+slicer's average near their settled values was dropped with the rectifier's old lines. The runs of commits
+699fb77 and d27c5c9 therefore started the 4.4 us average from 0 V; they still gave one pulse at every
+corner and drive. The line is restored.
