@@ -33,7 +33,7 @@ First review
        slicer's floor.
      - Blocks the drive-1 notch rows and first_command
      - Reservoir of at least 500 pF (560 pF at tt), slicer working down to 0.8 V
-     - notch rows at drive 1, frontend.vdd_notch_min_v. The reservoir is 560 pF at tt. The lowest VDD of the drive-1 notch is 1.124 V at tt, 0.797 V at ss_cold and 0.998 V at ff_hot, and each gives one pulse (the full sign-off run of commit 699fb77).
+     - notch rows at drive 1, frontend.vdd_notch_min_v. The reservoir is 560 pF at tt. The lowest VDD of the drive-1 notch is 1.124 V at tt, 0.797 V at ss_cold and 0.998 V at ff_hot (the full sign-off run of commit 699fb77). With the bench's envelope start restored, ss_cold at drive 1 gives no pulse (clean-clone CI run of commit aa3aa5f, pending).
    * - R3
      - Stacked pfet diodes move about 0.7 V over four devices between the corners, against a
        1.30 to 1.90 V window.
@@ -52,7 +52,7 @@ First review
      - At drive 4 and ff_hot the notch dip is only 15 to 25% of the clamped tank amplitude.
      - Blocks the drive-4 notch rows
      - Slicer referenced to the envelope's own average, budgeted on a 15% dip
-     - notch rows at drive 4. One pulse of 2.521, 2.641 and 2.739 us at tt, ss_cold and ff_hot (the full sign-off run of commit 699fb77).
+     - notch rows at drive 4. One pulse of 2.906, 2.860 and 2.953 us at tt, ss_cold and ff_hot (clean-clone CI run of commit aa3aa5f).
    * - R6
      - A slicer whose bias never starts leaves demod_out low, and one low level counts as a pulse.
      - Lets first_command pass falsely

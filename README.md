@@ -44,8 +44,8 @@ is signed off yet. signoff/pending lists what is open, with reasons.
 | First command, whole circuit | 1 pulse | 1 | 0 | 1 |
 | Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.186 us | no pulse | 3.202 us |
 | Backscatter depth | at least 30% | 54.2% | 25.3% | 55.4% |
-| Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 1 and 1 | 1 and 1 |
-| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.00 and 2.52 us | 2.72 and 2.64 us | 3.08 and 2.74 us |
+| Notch pulses, drive 1 and drive 4 (see below) | 1 pulse | 1 and 1 | 0 and 1 | 1 and 1 |
+| Notch pulse width, drive 1 and drive 4 (see below) | 2.25 to 3.75 us | 3.21 and 2.91 us | none and 2.86 us | 3.23 and 2.95 us |
 | Test pin against VDD/4, worst of 30 samples | at most 1% | 0.156% | 0.168% | 0.158% |
 | Quiescent current at 1.5 V | at most 3 uA | 1.181 uA | | |
 | Limiter phase margin | at least 45 degrees | 68.7 | 67.4 | 71.2 |
@@ -56,7 +56,9 @@ is signed off yet. signoff/pending lists what is open, with reasons.
 The slow corner is short of supply. From cold the whole circuit settles near 1.065 V at ss_cold. The
 full run read 1.201 V there from supply_low while VDD was still falling from its 1.40 V start, so that
 bench now runs 25 us, and its ss_cold figure of 1.081 V comes from `signoff sim` of that bench alone. The backscatter depth at ss_cold is short for the same reason, because the switch's gate is
-VDD. doc/failures.md records the design failures met on the way, and doc/design_review.rst the review.
+VDD. The notch rows come from the clean-clone CI run of commit aa3aa5f, after the notch bench's envelope
+start was restored; the full run above started the envelope's average from 0 V and read one pulse at
+ss_cold and drive 1, where the restored bench reads none. doc/failures.md records the design failures met on the way, and doc/design_review.rst the review.
 
 ## Getting started
 

@@ -166,5 +166,6 @@ name gnd, because it is the pad.
 **The notch and backscatter benches lost their envelope start.** When their starting voltages were
 rewritten for the pumped rectifier, the continuation line that starts the envelope detector and the
 slicer's average near their settled values was dropped with the rectifier's old lines. The runs of commits
-699fb77 and d27c5c9 therefore started the 4.4 us average from 0 V; they still gave one pulse at every
-corner and drive. The line is restored.
+699fb77 and d27c5c9 therefore started the 4.4 us average from 0 V and gave one pulse at every corner and
+drive. With the line restored, ss_cold at drive 1 gives none (clean-clone CI run of commit aa3aa5f),
+because its start values are the tt ones and its supply settles near 1.08 V; that row is pending.
