@@ -1,8 +1,7 @@
 backscatter depth at drive 1
 .include benches/link.spice
 .include benches/drive.spice
-.include top/frontend_core.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/core.spice
 .param period={1/922e6} vdd_start=1.35 env_start=0.47 high=1.2 edge=10n
 .param half=3.125u start=0.5u
 
@@ -10,10 +9,7 @@ backscatter depth at drive 1
 venv env 0 pwl(0 0 {20*period} {emf1})
 xlink env coil_p coil_n link
 
-* core with the controller outputs in reset and the divider on the core rails
-xcore coil_p coil_n vdd 0 demod_out mod_in 0 0 0 test_pin vdd 0 frontend_core
 iload vdd 0 40u
-xload demod_out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
 * FM0 reply 0, 1 with a 3.125 us half-bit (160 kHz), through 50 Ohm with 10 ns edges
 * The data-1 holds the switch on for a whole bit, the longest on-time of an FM0 reply, after one
@@ -24,18 +20,13 @@ vreply reply 0 pwl(0 0 {start} 0 {start+edge} {high}
 rreply reply mod_in 50
 
 * start near the settled supply, with the offsets of the rectifier's pumps already built up
-.ic v(vdd)={vdd_start} v(xcore.xrect.mid1)={vdd_start/3} v(xcore.xrect.mid2)={2*vdd_start/3}
-+ v(xcore.xrect.bn1)=0.48 v(xcore.xrect.bn2)={vdd_start/3+0.48} v(xcore.xrect.bn3)={2*vdd_start/3+0.48}
-+ v(xcore.xrect.bp1)={vdd_start/3-0.5} v(xcore.xrect.bp2)={2*vdd_start/3-0.5} v(xcore.xrect.bp3)={vdd_start-0.5}
-+ v(xcore.xrect.gn_p1)=0.48 v(xcore.xrect.gn_n1)=0.48 v(xcore.xrect.gp_p1)={vdd_start/3-0.5} v(xcore.xrect.gp_n1)={vdd_start/3-0.5}
-+ v(xcore.xrect.gn_p2)={vdd_start/3+0.48} v(xcore.xrect.gn_n2)={vdd_start/3+0.48} v(xcore.xrect.gp_p2)={2*vdd_start/3-0.5} v(xcore.xrect.gp_n2)={2*vdd_start/3-0.5}
-+ v(xcore.xrect.gn_p3)={2*vdd_start/3+0.48} v(xcore.xrect.gn_n3)={2*vdd_start/3+0.48} v(xcore.xrect.gp_p3)={vdd_start-0.5} v(xcore.xrect.gp_n3)={vdd_start-0.5}
-+ v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
-.options method=gear reltol=1e-3 num_threads=1
+.include benches/rectifier_start.spice
+.ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
+.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n) v(xcore.mod_gate)
 
 * end with the long on-time
-.tran {period/30} {11988*period} 0 {period/30}
+.tran {period/64} {11988*period} 0 {period/64}
 
 .control
 run

@@ -1,30 +1,40 @@
-* supply from cold at drive 4 with a 5 uA load
+supply from cold at drive 4 with a 5 uA load
 .include benches/link.spice
 .include benches/drive.spice
-
-.param period={1/922e6}
-.param amp={4*emf1}
+.include benches/core.spice
+.param period={1/922e6} amp={4*emf1}
 
 * carrier on over 20 cycles from an empty reservoir
 venv env 0 pwl(0 0 {20*period} {amp})
 xlink env coil_p coil_n link
-xtank coil_p coil_n 0 tank_cap
-xrectifier coil_p coil_n vdd 0 rectifier
-xreservoir vdd 0 reservoir
-xlimiter vdd 0 limiter
 iload vdd 0 5u
 
-.options method=gear reltol=1e-3
+* tag logic holds the modulator off
+vmod mod_drv 0 0
+rmod mod_drv mod_in 50
+
+.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd)
-* 9220 cycles, 10 us, covers the charge and several time constants of the limiter sense node
-.tran {period/30} {9220*period} 0 {period/30} uic
+
+* 9220 cycles, 10 us, cover the charge and several time constants of the limiter's sense node
+.tran {period/64} {9220*period} 0 {period/64} uic
 
 .control
 run
 
-* report the peak of the whole run and the mean of the last 100 cycles (9120 to 9220 periods)
-meas tran vdd_peak_v max v(vdd)
-meas tran vdd_v avg v(vdd) from=9.8915u to=10u
+* report the peak of the whole run and the mean of the last 100 cycles
+let period = 1/922e6
+let t2 = 9220*period
+let t1 = t2 - 100*period
+let t0 = t1 - 1000*period
+let t0b = t0 + 100*period
+meas tran peak max v(vdd)
+meas tran vdd_mean avg v(vdd) from=$&t1 to=$&t2
+meas tran vdd_early avg v(vdd) from=$&t0 to=$&t0b
+let vdd_peak_v = peak
+let vdd_v = vdd_mean
+let vdd_drift_mv = abs(vdd_mean - vdd_early)*1000
+
 * give no figure when the supply never came up, so a dead rectifier cannot meet the peak limit
 if vdd_v < 1.2
   echo "supply_high: VDD settled at $&vdd_v V, below 1.2 V"
@@ -32,5 +42,6 @@ if vdd_v < 1.2
 end
 echo "vdd_peak_v = $&vdd_peak_v"
 echo "vdd_v = $&vdd_v"
+echo "vdd_drift_mv = $&vdd_drift_mv"
 .endc
 .end

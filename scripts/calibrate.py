@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drive calibration: finds the EMF peaks for 0.600 V and 0.500 V of differential swing at tt."""
+"""Drive calibration: finds the EMF peaks for 0.600 V and 0.500 V of differential swing at tt on the whole core."""
 
 import argparse
 import os
@@ -9,43 +9,45 @@ from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "calibrate"
 PERIOD = 1.0846e-9
-CYCLES = 3000
+CYCLES = 4000
+MAX_DRIFT_MV = 2.0
+VDD_FLOOR = 1.0
 MAX_ITERATIONS = 6
 TOLERANCE = 0.002
 
 DECK = """* drive calibration run
 {header}
+{cells}
 .include {root}/benches/link.spice
-.include {root}/cells/tank_cap.spice
-.include {root}/cells/rectifier.spice
+{core}
+.param period={period:.6e} vdd_start={vdd:.4f}
 
 * reader envelope with a 20 cycle ramp
 venv env 0 pwl(0 0 {ramp:.6e} {emf:.6f})
 xlink env coil_p coil_n link
-xtank coil_p coil_n 0 tank_cap
-xrect coil_p coil_n vdd 0 rectifier
 iload vdd 0 40u
 
-* A 20 pF stand-in for the reservoir settles VDD in a few hundred cycles, and the settled point does not
-* depend on the reservoir.
-xres vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* tag logic holds the modulator off
+vmod mod_drv 0 0
+rmod mod_drv mod_in 50
 
-{start}
-.options method=gear reltol=1e-3
+.include {root}/benches/rectifier_start.spice
+.options method=gear reltol=1e-3 klu bypass=1
 .save v(vdd) v(coil_p) v(coil_n)
-.tran 16.95p {stop:.6e} 0 16.95p{uic}
+.tran {step:.6e} {stop:.6e} 0 {step:.6e}
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
 let t2 = {stop:.6e}
 let t1 = t2 - 100*{period:.6e}
-meas tran vdd_v avg v(vdd) from=$&t1 to=$&t2
+let t0 = t1 - 1000*{period:.6e}
+let t0b = t0 + 100*{period:.6e}
+meas tran vdd_mean avg v(vdd) from=$&t1 to=$&t2
+meas tran vdd_early avg v(vdd) from=$&t0 to=$&t0b
 let k = 0
 let total = 0
 while k < 100
@@ -56,8 +58,11 @@ while k < 100
   let k = k + 1
 end
 let swing_v = total/100
+let vdd_v = vdd_mean
+let drift_mv = (vdd_mean - vdd_early)*1000
 echo "swing_v = $&swing_v"
 echo "vdd_v = $&vdd_v"
+echo "drift_mv = $&drift_mv"
 .endc
 .end
 """
@@ -81,36 +86,32 @@ def model_header():
     return "\n".join(lines)
 
 
-UPPER_START = """* start on the upper operating point, with the offsets of the rectifier's pumps already built up
-.ic v(vdd)={vdd:.4f} v(xrect.mid1)={third:.4f} v(xrect.mid2)={two_thirds:.4f}
-+ v(xrect.bn1)=0.48 v(xrect.bn2)={third_n:.4f} v(xrect.bn3)={two_thirds_n:.4f}
-+ v(xrect.bp1)={third_p:.4f} v(xrect.bp2)={two_thirds_p:.4f} v(xrect.bp3)={vdd_p:.4f}
-+ v(xrect.gn_p1)=0.48 v(xrect.gn_n1)=0.48 v(xrect.gp_p1)={third_p:.4f} v(xrect.gp_n1)={third_p:.4f}
-+ v(xrect.gn_p2)={third_n:.4f} v(xrect.gn_n2)={third_n:.4f} v(xrect.gp_p2)={two_thirds_p:.4f} v(xrect.gp_n2)={two_thirds_p:.4f}
-+ v(xrect.gn_p3)={two_thirds_n:.4f} v(xrect.gn_n3)={two_thirds_n:.4f} v(xrect.gp_p3)={vdd_p:.4f} v(xrect.gp_n3)={vdd_p:.4f}"""
+def cell_includes():
+    """Every leaf cell, as the core's parent netlist expects them."""
+    return "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice")))
+
+
+def core_lines():
+    """The benches' core at rest, with its paths made absolute for a run outside the project's root."""
+    text = (ROOT / "benches" / "core.spice").read_text()
+    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
+    return text.replace(".include top/", f".include {ROOT}/top/")
 
 
 def simulate(name, emf, vdd):
-    """Run one deck and return (swing, vdd). Without a starting VDD the run starts from cold."""
-    if vdd is None:
-        start, uic = "* settle from a cold start", " uic"
-    else:
-        start, uic = UPPER_START.format(vdd=vdd, third=vdd / 3, two_thirds=2 * vdd / 3,
-                                        third_n=vdd / 3 + 0.48, two_thirds_n=2 * vdd / 3 + 0.48,
-                                        third_p=vdd / 3 - 0.5, two_thirds_p=2 * vdd / 3 - 0.5,
-                                        vdd_p=vdd - 0.5), ""
-    deck = DECK.format(header=model_header(), root=ROOT, ramp=20 * PERIOD, emf=emf, start=start, uic=uic,
-                       stop=CYCLES * PERIOD, period=PERIOD)
+    """Run one deck from a start near vdd and return (swing, vdd, drift in mV over the last 1000 cycles)."""
+    deck = DECK.format(header=model_header(), cells=cell_includes(), core=core_lines(), root=ROOT, ramp=20 * PERIOD, emf=emf,
+                       vdd=vdd, step=PERIOD / 64, stop=CYCLES * PERIOD, period=PERIOD)
     path = WORK / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, capture_output=True, text=True)
     (WORK / f"{name}.log").write_text(result.stdout + result.stderr)
-    figures = dict(re.findall(r"^(swing_v|vdd_v) = ([-+0-9.eE]+)", result.stdout, re.M))
+    figures = dict(re.findall(r"^(swing_v|vdd_v|drift_mv) = ([-+0-9.eE]+)", result.stdout, re.M))
     if result.returncode != 0 or "aborted" in result.stdout + result.stderr:
         raise SystemExit(f"calibrate: run {name} did not finish, see {(WORK / (name + '.log')).relative_to(ROOT)}")
-    if len(figures) != 2:
+    if len(figures) != 3:
         raise SystemExit(f"calibrate: run {name} printed no figures, see {(WORK / (name + '.log')).relative_to(ROOT)}")
-    return float(figures["swing_v"]), float(figures["vdd_v"])
+    return float(figures["swing_v"]), float(figures["vdd_v"]), float(figures["drift_mv"])
 
 
 def solve(label, target, emf_a, emf_b, vdd_start):
@@ -122,11 +123,15 @@ def solve(label, target, emf_a, emf_b, vdd_start):
             if s1 == s0:
                 raise SystemExit(f"calibrate: {label} swing did not move between runs")
             emf = e1 + (target - s1) * (e1 - e0) / (s1 - s0)
-        swing, vdd = simulate(f"{label}_{iteration}", emf, vdd_start)
+        swing, vdd, drift = simulate(f"{label}_{iteration}", emf, vdd_start)
         points.append((emf, swing, vdd))
-        print(f"{label}: run {iteration}, emf {emf:.5f} V, swing {swing:.4f} V, vdd {vdd:.4f} V", flush=True)
-        if abs(swing - target) < TOLERANCE:
+        print(f"{label}: run {iteration}, emf {emf:.5f} V, swing {swing:.4f} V, vdd {vdd:.4f} V, "
+              f"drift {drift:+.2f} mV", flush=True)
+        if abs(swing - target) < TOLERANCE and abs(drift) < MAX_DRIFT_MV:
             return emf, swing, vdd
+
+        # start the next run where this one settled, but not from a collapsed supply
+        vdd_start = max(vdd, VDD_FLOOR)
     sys.exit(f"calibrate: {label} did not reach {target} V within {MAX_ITERATIONS} runs")
 
 

@@ -1,0 +1,48 @@
+* settled supply at a fixed drive level
+.include benches/core.spice
+
+* reader envelope, 20 cycle ramp to the level
+venv env 0 pwl(0 0 {20*period} {level})
+xlink env coil_p coil_n link
+iload vdd 0 40u
+
+* tag logic holds the modulator off
+vmod mod_drv 0 0
+rmod mod_drv mod_in 50
+
+.include benches/rectifier_start.spice
+.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.save v(vdd) v(coil_p) v(coil_n)
+
+* Gear needs a 64th of a period, because coarser steps damp the tank numerically and read VDD low.
+.tran {period/64} {23000*period} 0 {period/64}
+
+.control
+run
+let vd = v(coil_p)-v(coil_n)
+let period = 1/922e6
+let t2 = 23000*period
+let t1 = t2 - 100*period
+let t0 = t1 - 1000*period
+let t0b = t0 + 100*period
+meas tran vdd_mean avg v(vdd) from=$&t1 to=$&t2
+let vdd_v = vdd_mean
+meas tran vdd_early avg v(vdd) from=$&t0 to=$&t0b
+
+* average the peak of each of the last 100 cycles
+let k = 0
+let total = 0
+while k < 100
+  let ta = t1 + k*period
+  let tb = ta + period
+  meas tran peak max vd from=$&ta to=$&tb
+  let total = total + peak
+  let k = k + 1
+end
+let swing_v = total/100
+let vdd_drift_mv = abs(vdd_v - vdd_early)*1000
+echo "vdd_v = $&vdd_v"
+echo "swing_v = $&swing_v"
+echo "vdd_drift_mv = $&vdd_drift_mv"
+.endc
+.end
