@@ -2,15 +2,16 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/salvage_frontend.toml
 LOGIC := build/logic
 export TMPDIR ?= /tmp
 
-.PHONY: all build logic models test pytest signoff pending frontend calibrate clean
+.PHONY: all build logic models layout pictures test pytest signoff pending frontend calibrate crossings clean
 
 all: build
 
-build: logic models
+build: logic models layout
 
 models: build/models/kit_junctions.spice
 
@@ -31,11 +32,53 @@ $(LOGIC)/test_controller_cosim.vvp: rtl/test_controller.sv benches/cosim/test_co
 	@mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
 
+# the drawn core; PYTHON_EXE is a Python with the klayout module
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
+
+pictures: layout
+	$(PYTHON_EXE) layout/pictures.py build/gds
+
 calibrate: build
 	$(PYTHON) scripts/calibrate.py
 
 frontend: build
 	signoff sim $(CONFIG) frontend --corner tt
+
+# crossings of the specification's ranges, outside CI; one configuration a corner keeps the runs apart
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ff_rc_high ss_rc_low
+CROSSING_BENCHES := rectifier_budget limiter_clamp limiter_loop slicer_offset testpin quiescent powerup backscatter
+
+crossings: $(CROSSING_CORNERS:%=build/crossings/%.log) build/crossings/critical.log
+
+build/crossings/%.log: build records/records.toml
+	@mkdir -p build/crossings
+	@printf 'include = "records/records.toml"\n' > build/crossings/$*.toml
+	@rm -f $@.part
+	@for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $*"; \
+	    signoff sim build/crossings/$*.toml $$bench --corner $* >> $@.part 2>&1; echo "exit $$?" >> $@.part; \
+	done
+	@echo "crossings: notch at $*, drive 1"
+	@signoff sim build/crossings/$*.toml notch --corner $* --at drive=1 >> $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@
+
+build/crossings/critical.log: build records/records.toml records/supply_low_critical.spice
+	@mkdir -p build/crossings
+	@printf 'include = "records/records.toml"\n' > build/crossings/critical.toml
+	@rm -f $@.part
+	@for corner in tt ss_cold ff_hot; do \
+	    echo "crossings: supply_low_critical at $$corner"; \
+	    signoff sim build/crossings/critical.toml supply_low_critical --corner $$corner >> $@.part 2>&1; \
+	    echo "exit $$?" >> $@.part; \
+	done
+	@mv $@.part $@
+
+# six PIE symbols at drive 1 and ss_cold from cold, outside CI
+pie_stream: build
+	@mkdir -p build/records
+	@printf 'include = "records/records.toml"\n' > build/records/pie.toml
+	signoff sim build/records/pie.toml pie_stream --corner ss_cold 2>&1 | tee build/records/pie_stream.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@ backscatter depth at drive 1
 .include benches/link.spice
 .include benches/drive.spice
 .include benches/core.spice
-.param period={1/922e6} vdd_start=1.35 env_start=0.47 high=1.2 edge=10n
+.param period={1/922e6} vdd_start=1.20 env_start=0.47 high=1.2 edge=10n
 .param half=3.125u start=0.5u
 
 * carrier on over 20 cycles to drive 1
@@ -19,7 +19,8 @@ vreply reply 0 pwl(0 0 {start} 0 {start+edge} {high}
 + {start+2*half} 0 {start+2*half+edge} {high})
 rreply reply mod_in 50
 
-* start near the settled supply, with the offsets of the rectifier's pumps already built up
+* Start the supply at 1.2 V, the lowest VDD of the specification and below its settled point at every
+* corner, so that the switch gate, which is VDD, is never lifted by the start.
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options method=gear reltol=1e-3 klu bypass=1 num_threads=1

@@ -26,13 +26,14 @@ xload demod_out 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(demod_out) v(env)
 
-* A relative tolerance of 3e-3 lets the step reach its limit of a twentieth of a period. With the default
-* 1e-3 and the co-simulated controller the step stays near a fortieth, and the run takes about an hour.
-.options reltol=3e-3
+* The co-simulation bridges drop trtol to 1, and xtrtol in the control block restores it, so the step
+* reaches its limit of a twentieth of a period at the default relative tolerance.
+.options reltol=1e-3 klu bypass=1 num_threads=1
 * output grid of 10 ns keeps the waveform file small; the step limit follows the carrier
 .tran 10n {46117*period} 0 {period/20} uic
 
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -33,12 +33,16 @@ meas tran env_mean avg v(xcore.env_det) from=4.85u to=5.85u
 meas tran avg_mean avg v(xcore.xslc.avg) from=4.85u to=5.85u
 meas tran vdd_notch_v find v(vdd) at=5.85u
 meas tran vdd_early_v find v(vdd) at=4.765u
+meas tran env_high max v(xcore.env_det) from=5.8u to=5.85u
+meas tran env_low min v(xcore.env_det) from=5.8u to=5.85u
 let average_residual_mv = abs(env_mean - avg_mean)*1000
+let env_ripple_mv = (env_high - env_low)*1000
 let vdd_drift_mv = abs(vdd_notch_v - vdd_early_v)*1000
 echo "env_v = $&env_mean"
 echo "average_residual_mv = $&average_residual_mv"
 echo "vdd_before_notch_v = $&vdd_notch_v"
 echo "vdd_drift_mv = $&vdd_drift_mv"
+echo "env_ripple_mv = $&env_ripple_mv"
 
 * the largest gap between average and envelope that the notch opens, against the slicer's offset
 let gap = v(xcore.xslc.avg) - v(xcore.env_det)

@@ -3,7 +3,7 @@
 
 * reader envelope, 20 cycle ramp to the level
 venv env 0 pwl(0 0 {20*period} {level})
-xlink env coil_p coil_n link
+xlink env coil_p coil_n link source_ohm={source_ohm}
 iload vdd 0 40u
 
 * tag logic holds the modulator off

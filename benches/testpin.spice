@@ -20,19 +20,11 @@ vlogic vlogic 0 pwl(0 0 5u {vdd})
 xload demod_out 0 0 vlogic vlogic load_y sky130_fd_sc_hd__inv_1
 
 * shift code 010 MSB first at 1 MHz, data changing on the falling clock edge
-* The enable and clock edges carry a point every nanosecond for 20 ns, which the simulator takes as
-* breakpoints. With coarser steps across an edge the flip-flops missed or took clock edges,
-* differently at each corner.
-ven en_drv 0 pwl(0 0
-+ 10u 0 10.001u {0.1*vdd} 10.002u {0.2*vdd} 10.003u {0.3*vdd} 10.004u {0.4*vdd} 10.005u {0.5*vdd} 10.006u {0.6*vdd} 10.007u {0.7*vdd} 10.008u {0.8*vdd} 10.009u {0.9*vdd} 10.01u {vdd} 10.011u {vdd} 10.012u {vdd} 10.013u {vdd} 10.014u {vdd} 10.015u {vdd} 10.016u {vdd} 10.017u {vdd} 10.018u {vdd} 10.019u {vdd} 10.02u {vdd})
+* Every corner of the enable and clock edges is a breakpoint, and the step after a breakpoint is a tenth
+* of the 10 ns edge. With 5 ns steps across an edge the flip-flops missed or took clock edges.
+ven en_drv 0 pwl(0 0 10u 0 10.01u {vdd})
 ren en_drv test_en 50
-vclk clk_drv 0 pwl(0 0
-+ 12u 0 12.001u {0.1*vdd} 12.002u {0.2*vdd} 12.003u {0.3*vdd} 12.004u {0.4*vdd} 12.005u {0.5*vdd} 12.006u {0.6*vdd} 12.007u {0.7*vdd} 12.008u {0.8*vdd} 12.009u {0.9*vdd} 12.01u {vdd} 12.011u {vdd} 12.012u {vdd} 12.013u {vdd} 12.014u {vdd} 12.015u {vdd} 12.016u {vdd} 12.017u {vdd} 12.018u {vdd} 12.019u {vdd} 12.02u {vdd}
-+ 12.5u {vdd} 12.501u {0.9*vdd} 12.502u {0.8*vdd} 12.503u {0.7*vdd} 12.504u {0.6*vdd} 12.505u {0.5*vdd} 12.506u {0.4*vdd} 12.507u {0.3*vdd} 12.508u {0.2*vdd} 12.509u {0.1*vdd} 12.51u 0 12.511u 0 12.512u 0 12.513u 0 12.514u 0 12.515u 0 12.516u 0 12.517u 0 12.518u 0 12.519u 0 12.52u 0
-+ 13u 0 13.001u {0.1*vdd} 13.002u {0.2*vdd} 13.003u {0.3*vdd} 13.004u {0.4*vdd} 13.005u {0.5*vdd} 13.006u {0.6*vdd} 13.007u {0.7*vdd} 13.008u {0.8*vdd} 13.009u {0.9*vdd} 13.01u {vdd} 13.011u {vdd} 13.012u {vdd} 13.013u {vdd} 13.014u {vdd} 13.015u {vdd} 13.016u {vdd} 13.017u {vdd} 13.018u {vdd} 13.019u {vdd} 13.02u {vdd}
-+ 13.5u {vdd} 13.501u {0.9*vdd} 13.502u {0.8*vdd} 13.503u {0.7*vdd} 13.504u {0.6*vdd} 13.505u {0.5*vdd} 13.506u {0.4*vdd} 13.507u {0.3*vdd} 13.508u {0.2*vdd} 13.509u {0.1*vdd} 13.51u 0 13.511u 0 13.512u 0 13.513u 0 13.514u 0 13.515u 0 13.516u 0 13.517u 0 13.518u 0 13.519u 0 13.52u 0
-+ 14u 0 14.001u {0.1*vdd} 14.002u {0.2*vdd} 14.003u {0.3*vdd} 14.004u {0.4*vdd} 14.005u {0.5*vdd} 14.006u {0.6*vdd} 14.007u {0.7*vdd} 14.008u {0.8*vdd} 14.009u {0.9*vdd} 14.01u {vdd} 14.011u {vdd} 14.012u {vdd} 14.013u {vdd} 14.014u {vdd} 14.015u {vdd} 14.016u {vdd} 14.017u {vdd} 14.018u {vdd} 14.019u {vdd} 14.02u {vdd}
-+ 14.5u {vdd} 14.501u {0.9*vdd} 14.502u {0.8*vdd} 14.503u {0.7*vdd} 14.504u {0.6*vdd} 14.505u {0.5*vdd} 14.506u {0.4*vdd} 14.507u {0.3*vdd} 14.508u {0.2*vdd} 14.509u {0.1*vdd} 14.51u 0 14.511u 0 14.512u 0 14.513u 0 14.514u 0 14.515u 0 14.516u 0 14.517u 0 14.518u 0 14.519u 0 14.52u 0)
+vclk clk_drv 0 pulse(0 {vdd} 12u 10n 10n 490n 1u 3)
 rclk clk_drv test_clk 50
 vdat dat_drv 0 pwl(0 0 12.5u 0 12.51u {vdd} 13.5u {vdd} 13.51u 0)
 rdat dat_drv test_data 50

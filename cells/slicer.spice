@@ -21,10 +21,13 @@ cw_bias bias vss 3f
 * input pair
 * half the reference current slews the first stage in well under 0.1 us
 xmt tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 um against 10 um on the average side puts the trip point 25 mV below the average at tt, and the
-* low first-stage gain roughly doubles that at ff_hot
+* 5 um against 10 um on the average side puts the trip point 48, 51 and 61 mV below the average at tt,
+* ss_cold and ff_hot, with a mismatch sigma of about 13 mV (slicer_offset); a notch opens about 200 mV
 xme sense env tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * joins the sense side while the output is low, which raises the release point to about 7 mV below the average
+* The release point lies above the average in 8 of 30 mismatch samples at tt (slicer_offset started at the
+* average), so a slicer left low with a steady carrier stays low until the envelope next rises above its
+* average, as it does at start-up and at the end of every notch.
 xmx extra env tail tail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * sets both offsets against xme and xmx
 xmr first avg tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

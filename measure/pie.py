@@ -4,9 +4,15 @@ A PIE symbol runs from one falling edge of demod_out to the next. The reader's R
 of a data-0 plus a data-1, sets the pivot at RTcal/2: a shorter symbol is a 0, a longer one a 1.
 """
 
+import sys
+
 import numpy as np
 
-from measure.waveform import WaveformError, crossings
+from measure.waveform import WaveformError, crossings, figures_main
+
+TARI = 6.25e-6
+RTCAL = 3 * TARI
+VDD_UP = 1.2
 
 
 def falling_edges(time, demod, vdd_level):
@@ -34,3 +40,30 @@ def classify(edges, rtcal, tari):
         raise WaveformError(f"symbol of {first * 1e6:.3g} us is outside {shortest * 1e6:.3g} "
                             f"to {longest * 1e6:.3g} us")
     return [int(interval > rtcal / 2) for interval in intervals]
+
+
+def decode(time, vdd, demod, rtcal=RTCAL, tari=TARI):
+    """Bits of a PIE stream from demod_out, taking edges at half of the VDD of the moment once VDD is up."""
+    up = np.nonzero(vdd >= VDD_UP)[0]
+    if len(up) == 0:
+        raise WaveformError(f"VDD never reaches {VDD_UP} V")
+    live = slice(up[0], None)
+    edges = crossings(time[live], demod[live] - 0.5 * vdd[live], 0.0, -1)
+    bits = classify(edges, rtcal, tari)
+    value = int("".join(str(bit) for bit in bits), 2)
+    return {"symbols": len(bits), "ones": sum(bits), "value": value,
+            "vdd_min_v": float(vdd[live].min())}, bits
+
+
+def measure(wave):
+    figures, bits = decode(wave["time"], wave["v(vdd)"], wave["v(demod_out)"])
+    print("pie: decoded " + " ".join(str(bit) for bit in bits), flush=True)
+    return figures
+
+
+def main(argv=None):
+    return figures_main("pie", "Decode a PIE stream from demod_out.", ["v(vdd)", "v(demod_out)"], measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

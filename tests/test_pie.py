@@ -46,3 +46,44 @@ def test_falling_edges_follow_demod():
     found = pie.falling_edges(time, demod, 1.4)
     assert len(found) == 1
     assert found[0] == pytest.approx(5e-6, abs=2e-8)
+
+
+def stream(bits, step=10e-9, notch=3e-6, vdd_level=1.3):
+    """demod_out of a stream that starts with a delimiter notch, one notch ending each symbol."""
+    falls = edges(bits, zero=TARI, one=2 * TARI)
+    time = np.arange(0.0, falls[-1] + notch + 3e-6, step)
+    demod = np.full_like(time, vdd_level)
+    for fall in falls:
+        demod[(time >= fall) & (time < fall + notch)] = 0.0
+    vdd = np.full_like(time, vdd_level)
+    vdd[time < 1e-6] = 0.5
+    return time, vdd, demod
+
+
+def test_stream_decodes_its_bits():
+    bits = [0, 1, 0, 1, 1, 0]
+    figures, decoded = pie.decode(*stream(bits))
+    assert decoded == bits
+    assert figures["symbols"] == 6
+    assert figures["value"] == 0b010110
+
+
+def test_stream_with_swapped_widths_decodes_differently():
+    bits = [0, 1, 0, 1, 1, 0]
+    time, vdd, demod = stream([1 - bit for bit in bits])
+    figures, decoded = pie.decode(time, vdd, demod)
+    assert decoded != bits
+    assert figures["value"] == 0b101001
+
+
+def test_stream_cut_short_fails():
+    time, vdd, demod = stream([0, 1, 0, 1, 1, 0])
+    keep = time < 8e-6
+    with pytest.raises(WaveformError):
+        pie.decode(time[keep], vdd[keep], demod[keep])
+
+
+def test_stream_without_supply_fails():
+    time, vdd, demod = stream([0, 1])
+    with pytest.raises(WaveformError):
+        pie.decode(time, np.zeros_like(vdd), demod)

@@ -60,8 +60,15 @@ reached 1.18 V after 2 us with 20 pF (scratch runs, tt).
 the NMOS pairs to gnd without a carrier drove 6 uA through the clamps' drain junctions into the wells
 (scratch operating point, VDD forced 1.5 V, tt). Each pair rests on its own device's source.
 
-**A step of a thirtieth of a period reads VDD high.** The supply benches read VDD about 20 mV high with a
-maximum step of T/30, against T/64. They use T/64.
+**A coarse step reads VDD low with gear and high with the trapezoidal method.** Gear damps the tank
+numerically: the tank and rectifier at tt read 1.4120 V at a 128th and a 64th of a period, 1.3718 V at a
+30th and 1.2528 V at a 20th (shortened stand-in decks at tt). An earlier version of this note gave the
+wrong sign. The trapezoidal method does not damp, but it places the tank's resonance about 0.8% low at a
+20th of a period, which moves the detuned ff_hot tank towards the carrier: the whole core read 1.2675 V
+there against 1.2233 V with gear at a 64th (stand-in decks at ff_hot). The supply, notch and backscatter
+benches now use gear at a 64th, and the frontend bench the trapezoidal method at a 20th, whose figures
+(start-up time and pulse width) move by far less than a tenth of their margins when the step is halved
+(doc/cpu.md).
 
 **Calibration restarted from a collapsed supply.** A secant step that overshot left VDD near zero, and the
 next run started there and never settled within its cycle count. Each run now starts from a floor, and the
