@@ -23,11 +23,12 @@ rreply reply mod_in 50
 * corner, so that the switch gate, which is VDD, is never lifted by the start.
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
-.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.options reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n) v(xcore.mod_gate)
 
 * end with the long on-time
-.tran {period/64} {11988*period} 0 {period/64}
+* The trapezoidal method at a fortieth of a period moves the depth by 1.4 points from a twentieth.
+.tran {period/40} {11988*period} 0 {period/40}
 
 .control
 run

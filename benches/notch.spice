@@ -19,11 +19,12 @@ rmod mod_drv mod_in 50
 * and the 4.4 us average would take tens of microseconds from cold. The bench prints the residual.
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
-.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.options reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(demod_out) v(env) v(xcore.env_det) v(xcore.xslc.avg)
 
 * output grid of 10 ns, step limit from the carrier, 2.5 us after the notch for the end guard
-.tran 10n {11064*period} 0 {period/64}
+* The trapezoidal method at a twentieth of a period gives the pulse width of gear at a 64th within 1 ns.
+.tran 10n {11064*period} 0 {period/20}
 
 .control
 run
