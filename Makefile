@@ -4,6 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/salvage_frontend.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
 export TMPDIR ?= /tmp
 
@@ -84,15 +85,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# print the pending list whatever the verdict, then pass the verdict on
+# run every configuration, print the pending list whatever the verdicts, then pass them on
 test: build pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) -s pending; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	    echo "test: signoff run $$config"; signoff run $$config || status=1; \
+	done; $(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build
