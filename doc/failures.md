@@ -137,6 +137,29 @@ phase margin of 68.7 degrees at tt (limiter_loop, tt).
 **The idle current was over budget.** The first gain stage drew more than 0.5 uA at 1.5 V. A 4/1 sense
 device in weak inversion and a 1:20 mirror give 0.37 uA at 1.5 V tt (scratch operating point).
 
+**A stacked chain on a sense resistor spread too wide.** Two nfet_01v8_lvt 1/1 diodes above the 2.5 MOhm
+drop and the sense device put the 3 mA clamp at 1.912, 2.035 and 1.758 V at tt, ss_cold and ff_hot, and two
+pfet_01v8_lvt diodes in their own wells put the knee at 1.528, 1.882 and 1.113 V (scratch DC runs, limiter
+alone). Each threshold in series adds about 0.1 V of spread between the corners. The chain is now one pfet
+and one nfet diode, and the nfet diode's current is mirrored, so only two thresholds set the knee.
+
+**A stacked chain with a plain mirror was too soft.** A pfet 0.42/2 diode on an nfet 0.42/4 diode, a 1:1 sense
+device and a 20 times mirror reached 10 uA only at 2.047 V and never 3 mA below 2.3 V (scratch DC run, tt).
+The chain current grows one decade for about 170 mV of VDD, and a linear mirror cannot span the decades
+between idle and clamp. A 2 MOhm res_high_po across the mirror input now keeps the mirror off until the sense
+current reaches about 0.35 uA, and a 60 times mirror into 47 kOhm follows. The 3 mA clamp is at 1.717, 1.792
+and 1.604 V (signoff sim limiter_clamp).
+
+**Too much mirror gain cost phase margin.** An 8/8 pfet diode, a 6 times sense device and an 80 times mirror
+gave only 37.4 degrees at 3 mA and tt, because the wide output device's gate capacitance put the mirror pole
+below the crossover (scratch loop run). With a 4/4 diode, a 4 times sense device and a 60 times mirror the
+worst margin is 63.9 degrees at tt and 60.9 degrees at ss_cold (signoff sim limiter_loop).
+
+**The chain does not cancel its temperature slope.** At ss the 3 mA clamp moves from 1.792 V at 0 C to
+1.621 V at 70 C, about 2.4 mV/K (scratch DC runs), and res_high_po's +0.5e-3/K cannot cancel that. The spread
+of the 3 mA clamp from ss_cold to ff_hot is 0.19 V, inside the 0.40 V that the supply window allows, so no
+cancelling stage was added.
+
 ## Pad pull-down
 
 **The long pull-down has no operating point at ss_cold.** The kit's ss model of a 0.42 um wide
