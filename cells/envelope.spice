@@ -28,7 +28,8 @@ xmpn env coil_p in_n env sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 * 2.4 MOhm keeps the load near 0.1 uA, which the weak pass devices can supply
 xrd env vss vss sky130_fd_pr__res_high_po w=0.35 l=2400
 * Only 18 fF, because the two poly resistors on env already add about 90 fF to ground, and 0.11 pF in all
-* keeps the fall near 0.15 us and the 1.8 GHz ripple under 1 mV.
+* keeps the fall near 0.15 us. The ripple at twice the carrier is 3 mV peak to peak at drive 1 and tt but
+* 68 mV at drive 4 and ff_hot (notch); the slicer's 4.4 us average and its slow first stage filter it.
 xch env vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * wire estimate
 cw_env env vss 3f
