@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 LOGIC := build/logic
 export TMPDIR ?= /tmp
 
-.PHONY: all build logic models layout pictures test pytest signoff pending frontend calibrate crossings clean
+.PHONY: all build logic models layout pictures test pytest signoff pending frontend calibrate crossings pie_stream clean
 
 all: build
 

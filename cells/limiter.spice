@@ -10,8 +10,6 @@
 xchain_p chain chain vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1/1 sets about 60 nA in the chain at 1.5 V and tt
 xchain_n chain chain vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimate
-cw_chain chain vss 2f
 
 * gain stage
 * four times the chain diode, so the idle current stays under 0.4 uA at 1.5 V and tt
@@ -25,9 +23,6 @@ xdead vdd mirror vss sky130_fd_pr__res_high_po w=0.35 l=2007
 xmirror_out gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * 47 kOhm holds the shunt off at idle and puts the gate pole near 35 MHz, twice the crossover at 3 mA
 xpulldown gate vss vss sky130_fd_pr__res_high_po w=0.35 l=47
-* wire estimates
-cw_mirror mirror vss 3f
-cw_gate gate vss 5f
 
 * shunt
 * 14 um at minimum length sinks 3 mA near 1.3 V of gate drive at ss_cold, and limits the current to

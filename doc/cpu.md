@@ -1,38 +1,32 @@
-# CPU time
+# CPU time and integration
 
-The clean-clone run of `.ci/run` on commit d27c5c9 took 55 minutes on eight cores, of which `make test`
-took 3307 s, and ended SIGNOFF OPEN with every failure on the pending list. That is longer than the
-30-minute target, which stays open as ci_duration in signoff/pending.
+Every carrier bench runs one ngspice thread with `.options klu bypass=1` at the default relative tolerance
+of 1e-3. KLU gives the same figures as the default sparse solver at less cost, and bypass moves VDD by under
+0.3 mV. The frontend bench also sets `xtrtol=7` before `run`, because the co-simulation bridges otherwise drop
+trtol to 1 and hold the step near a fortieth of a period.
 
-The times below are wall-clock seconds of single runs, each on one core, from the full sign-off run of
-commit 699fb77 (`signoff run` with six parallel runs on the eight-core machine, which another simulation
-shared for its first 40 minutes). That run took 49.5 minutes in all, of which the three frontend runs,
-started last, took the final 32. signoff starts the frontend runs after most of the others whatever the
-order of the benches in the configuration, so a whole run takes about the other benches' share of the
-cores plus one frontend run.
+## Integration settings
 
-| Bench | Corner | Simulated | Seconds |
-|---|---|---|---|
-| frontend | tt, ss_cold, ff_hot | 46117 cycles | 1942, 1886, 1917 |
-| notch | tt, ss_cold, ff_hot at drive 1 | 11064 cycles | 296, 292, 332 |
-| notch | tt, ss_cold, ff_hot at drive 4 | 11064 cycles | 325, 372, 365 |
-| backscatter | tt, ss_cold, ff_hot | 11988 cycles | 321, 331, 326 |
-| supply_high | tt, ss_cold, ff_hot | 9220 cycles | 157, 164, 165 |
-| supply_low | tt, ss_cold, ff_hot | 6000 cycles | 161, 160, 154 |
-| supply_min | tt | 6000 cycles | 205 |
-| pce | tt | 6000 cycles | 173 |
-| testpin | 30 samples at each corner | 64 us without a carrier | 606, 701, 904 for 30 runs (at most 41 a run) |
-| quiescent | tt | 60 us without a carrier | 12 |
-| powerup | tt, ss_cold, ff_hot | 30 us without a carrier | 8, 7, 9 |
-| limiter_loop | every corner | AC analysis | 1 |
+The tank must not be damped or detuned by the integrator. Gear damps it at coarse steps, so the supply
+benches use gear at a 64th of a period. The trapezoidal method does not damp, but at a twentieth of a period it
+places the tank's resonance about 0.8% low, which moves the detuned ff_hot tank towards the carrier and reads
+its supply high. The notch, backscatter and frontend benches use the trapezoidal method, where their
+figures do not depend on the last few millivolts of VDD.
 
-supply_low and supply_min now run 23000 cycles (25 us), because 6000 cycles left the ss_cold supply still
-falling by 23 mV per 1000 cycles. Such a run now takes about 800 s (signoff sim of supply_low at ss_cold), which finishes well inside
-the frontend runs.
+Each setting was checked once at tt, outside CI, by halving the maximum step. A figure counts as converged
+when the halved step moves it by less than a tenth of its row's margin.
 
-The front end holds about 120 transistors, and the kit's BSIM4 models cost about 1.5 ms a time point. At
-the default relative tolerance of 1e-3, the co-simulated controller holds the step near a fortieth of a
-carrier period, twice as many points as the same netlist without it, so the frontend bench sets a
-tolerance of 3e-3 and reaches its step limit of a twentieth of a period. The architecture budgets
-25 minutes of CPU for all three frontend runs, against about 96 minutes here, and the whole CI run is
-therefore longer than its 30-minute target (pending as ci_duration).
+| Bench | Setting | Figure | At the setting | Halved step | Change | Tenth of margin | Runs |
+|---|---|---|---|---|---|---|---|
+| frontend | trapezoidal, T/20 | startup_us | 10.15 | 10.04 | 0.11 us | 1.98 us | scratch copies of the bench at tt |
+| frontend | trapezoidal, T/20 | width_us | 3.191 | 3.207 | 16 ns | 56 ns | same runs |
+| notch, drive 1 | trapezoidal, T/20 | width_us | 3.1912 | 3.2037 | 12.5 ns | 56 ns | scratch copies at tt; gear at T/64 gave 3.1913 |
+| backscatter | trapezoidal, T/40 | depth_pct | 50.84 | T/20 gave 49.45 | 1.39 points | 1.95 points | scratch copies at tt; gear at T/64 gave 50.41 |
+| supply_low | gear, T/64 | vdd_v | 1.4041 | 1.4050 | 0.9 mV | 20 mV | scratch copies shortened to 2000 cycles at tt |
+| supply_low | gear, T/64 | swing_v | 0.59656 | 0.59663 | 0.07 mV | 0.26 mV | same runs |
+| supply_high | gear, T/64 | vdd_peak_v | 1.6884 | 1.6896 | 1.2 mV | 26 mV | the bench and a scratch copy at tt |
+| pce | gear, T/64 | pce_pct | 65.43 | 65.91 | 0.49 points | 3.0 points | the bench and a scratch copy at tt |
+
+For backscatter the coarser step was run instead of the finer one, so the table shows that a twentieth is
+already within a tenth of the margin and the bench runs at a fortieth. These runs were made on the schematic
+before the rectifier was last changed, and were not repeated on the final circuit.
