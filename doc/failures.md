@@ -119,6 +119,20 @@ to 0.440 V by the end of the 6.25 us on-time and kept falling through the off ha
 operating point once its supply sagged. With the pumped offsets the depth is 54.2% at tt, and the lowest
 VDD of a drive-1 notch is 1.124 V (full sign-off run of commit 699fb77).
 
+**The drawn rectifier is weaker than its schematic.** On the 0.50 V budget bench the extracted rectifier gave
+0.665 V at tt and 0.238 V at ss_cold against 0.951 V and 0.631 V for the schematic (scratch runs of the budget
+bench, 3000 cycles, not settled in either). Without any parasitics the extraction gives 0.968 V, and without
+only the pump nodes' wiring 0.915 V, against 0.734 V with everything (scratch runs at tt with the fingers merged),
+so most of the loss is the 18 to 21 fF of wiring on each 50 fF pump node. The drawn switches also differ from
+the schematic: the kit's model takes its bin from the total width of a `w nf` device, and 40 separate 2.5 um
+fingers of nfet_01v8_lvt carry 92 uA where `w=100 nf=40` carries 124 uA (scratch DC runs at tt, 0.6 V of gate
+drive). The extraction holds 1,089 transistors and costs 20 to 27 CPU-minutes a corner. The front end
+therefore still simulates the rectifier's schematic, and both findings are open.
+
+**The six-symbol stream was lost at ss_cold.** From cold at drive 1 and ss_cold, VDD peaked at 1.032 V at
+29.85 us and fell to 0.598 V during the stream, so no symbol was decoded (make pie_stream on commit ec6cba7).
+This is the rectifier's shortfall at the slow capacitor corner, and the run waits for the stronger rectifier.
+
 ## Reservoir
 
 **mult= on a kit capacitor is ignored.** The kit's MIM subcircuit uses mult for mismatch only, so a
@@ -160,6 +174,10 @@ worst margin is 63.9 degrees at tt and 60.9 degrees at ss_cold (signoff sim limi
 of the 3 mA clamp from ss_cold to ff_hot is 0.19 V, inside the 0.40 V that the supply window allows, so no
 cancelling stage was added.
 
+**The drawn limiter moved the loop's phase margin.** With the extracted limiter the margin at 3 mA of shunt
+current is 48.2 degrees at ss_cold (signoff sim limiter_loop at ss_cold), against 60.9 degrees on the
+schematic with wire estimates, close to the 45 degree floor.
+
 ## Pad pull-down
 
 **The long pull-down has no operating point at ss_cold.** The kit's ss model of a 0.42 um wide
@@ -199,3 +217,52 @@ slicer's average near their settled values was dropped with the rectifier's old 
 699fb77 and d27c5c9 therefore started the 4.4 us average from 0 V and gave one pulse at every corner and
 drive. With the line restored, ss_cold at drive 1 gives none (clean-clone CI run of commit aa3aa5f),
 because its start values are the tt ones and its supply settles near 1.08 V; that row is pending.
+
+**A pulse clock in testpin missed clock edges.** With the clock written as a PULSE source, whose only
+breakpoints are the corners of each 10 ns edge, 23 of 30 mismatch samples at ff_hot read the pin off, and
+with four breakpoints an edge 27 did (signoff sim testpin at ff_hot, 30 samples). The clock is now one
+cycle with a breakpoint every nanosecond of its edges, repeated by the PWL source and gated to three cycles,
+and it gives the figures of the long form exactly (0.158% worst at ff_hot, 0.168% at ss_cold).
+
+**The slicer offset bench found the slicer resting low.** Started at its operating point with the envelope
+at its own average, 8 of 30 mismatch samples at tt rested with demod_out low, because the release point,
+about 7 mV below the average, lies above it in about a third of the samples. In operation the envelope rises
+above its average at start-up and after every notch, which releases the slicer. The bench now raises the
+envelope first, as the carrier does, and the slicer's comment states the hazard.
+
+## Layout
+
+**Contacts off their local interconnect.** Float rounding placed contact arrays 5 nm off their li pads, and
+Magic reported contact-width and li.5 errors on about 130 contacts. Positions are now rounded with a small
+tolerance before snapping to the grid.
+
+**Poly contacts beyond the gate bar.** A single 0.15 or 0.25 um gate had its poly contact sticking out of the
+bar (licon.8). Poly bars now run 0.08 um past their outer contacts.
+
+**A narrow resistor implant.** The 47 um pull-down drawn in one piece got a 0.75 um resistor implant, under
+the 1.27 um minimum (rpm.1a). Implant and marker boxes are now at least 1.4 um.
+
+**A ring through the resistor heads.** The limiter's resistor ring was placed from the highest end pad instead
+of the tallest resistor (poly.9). It is now placed from the resistor outlines.
+
+**Port labels on their own islands.** The first limiter put its vdd and vss labels on metal 3 pieces apart from
+the supply lines, so LVS saw both ports open. Labels now sit on the lines.
+
+**Thin metal around an end via.** A via at the end of a vertical supply line had 0.025 um of metal 3 around it
+(met3.4). The lines now run past their end vias.
+
+**Overlapping centre blocks.** The rectifier's centre blocks were drawn from x = 0 instead of centred. They are
+now measured in a trial drawing and centred.
+
+**Capacitor tabs next to their neighbours.** A sign error put the top-plate tabs in the gap beside the next
+plate (met4.2, met4.5a/b), and the pump storage capacitor's bottom-plate tab sat 0.5 um from a coil plate
+(capm.11). Both tabs now sit under their own plates.
+
+**Short strap and bar ends.** On the clamp rows the gate bar's metal 1 and the metal 2 straps did not enclose
+their contacts enough in one direction (met1.5, met2.5). They were lengthened.
+
+**Coupling capacitors too close.** Coil capacitors 1 um apart and joined only along their bottom 5 um broke the
+1.2 um bottom-plate spacing (capm.2b). Every capacitor is now 3 um from the next.
+
+**Long pump tracks.** With the pump capacitors placed outermost, each pump node carried 45 fF of wiring over
+about 150 um of track. Placed innermost, it carries 18 to 21 fF.
