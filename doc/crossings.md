@@ -3,8 +3,8 @@
 The three sign-off corners pair slow process with cold and fast with hot. The crossings below pair them the
 other way, split the process between the two device types, and set the passives against the transistors.
 They are run outside CI by `make crossings`, whose corners are in records/records.toml. Every figure here
-comes from `signoff sim` of the carrier-free benches at each crossing on commit ec6cba7 with the limiter
-of commit f853760 (its schematic, with wire estimates), each mismatch row over 30 samples.
+comes from `signoff sim` of the carrier-free benches at each crossing on commit b780e4f, whose limiter is
+still simulated as its schematic with wire estimates, each mismatch row over 30 samples.
 
 | Crossing | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

@@ -130,7 +130,7 @@ drive). The extraction holds 1,089 transistors and costs 20 to 27 CPU-minutes a 
 therefore still simulates the rectifier's schematic, and both findings are open.
 
 **The six-symbol stream was lost at ss_cold.** From cold at drive 1 and ss_cold, VDD peaked at 1.032 V at
-29.85 us and fell to 0.598 V during the stream, so no symbol was decoded (make pie_stream on commit ec6cba7).
+29.85 us and fell to 0.598 V during the stream, so no symbol was decoded (make pie_stream on commit b780e4f).
 This is the rectifier's shortfall at the slow capacitor corner, and the run waits for the stronger rectifier.
 
 ## Reservoir
