@@ -113,3 +113,74 @@ Second review
      - The shunt is sized to limit its current at the forced supply, the divider has its own routes
        to the pads, and the testbench includes the pad and route resistances
      - testpin.error_pct and idd_ma at ff_hot. Every cell's ground port is named vss, so the ground routes carry the shunt's current in the bench. The worst error over 30 samples is 0.156%, 0.168% and 0.158% at tt, ss_cold and ff_hot, with up to 8.57 mA of supply current at ff_hot (the full sign-off run of commit 699fb77).
+
+Review of the built design
+--------------------------
+
+After the whole front end was built and run at the three corners, the cells, parents and benches were read
+with the specification, and short one-corner simulations of stand-in decks measured the supply and the
+simulator's accuracy. The table keeps what that review found and where each finding stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the figure now
+   * - V1
+     - The capacitor corners detune the tank to about 0.54 V of swing at ss_cold and 0.53 V at ff_hot, and
+       the rectifier falls steeply below 0.6 V (about 0.93 V from an ideal 0.50 V at ss_cold).
+     - Fails supply_at_low_input at ss_cold and ff_hot, and with it start-up, first_command, the drive-1
+       notch and backscatter at ss_cold
+     - Rectifier to meet 1.25 V from 0.50 V at every corner, with offsets that follow the switch thresholds
+       and wider switches. Not yet in the netlist.
+     - rectifier_budget and supply_at_low_input at every corner, both pending. The figures of the
+       clean-clone CI run are in signoff/pending and doc/cpu.md.
+   * - V2
+     - supply_low, supply_min, pce, supply_high and the drive calibration held only the tank and rectifier,
+       not the envelope, modulator and slicer loads that the tank was tuned with.
+     - Makes the supply figures and the drive calibration untrustworthy
+     - Every carrier bench and scripts/calibrate.py now instantiate frontend_core with the controller outputs
+       low (benches/core.spice)
+     - drive_one_swing and the supply rows. The whole core resonates at 930.8 MHz at tt (signoff sim of
+       tank_tune), so the tank is to be re-tuned (tank_resonance, pending).
+   * - V3
+     - supply_low at ss_cold settles where it starts (1.081 V from 1.40 V, 1.146 V from 1.16 V).
+     - Makes the ss_cold figure untrustworthy; a risk of two operating points
+     - Every bench that starts from .ic prints its drift or residual at the reading point, bounded by
+       supply_settled (2 mV), notch_supply_settled (20 mV) and notch_average_settled (25 mV). The start
+       include benches/rectifier_start.spice serves every bench. The rectifier's second state is not found yet.
+     - The settling rows at every corner. At ss_cold the drive-1 notch bench still drifts by 30.5 mV before
+       the notch (signoff sim at ss_cold), pending with the rectifier.
+   * - V4
+     - The frontend bench read the ff_hot supply 44 mV high with the trapezoidal method at a twentieth of a
+       period and reltol 3e-3.
+     - Makes the whole-circuit ff_hot figures untrustworthy
+     - reltol 1e-3 with KLU, bypass and xtrtol, which cost less than the old setting. The trapezoidal
+       method's error at ff_hot is a shift of the tank's resonance, and the frontend's figures (start-up
+       time and pulse width) move by far less than a tenth of their margins when the step is halved.
+     - doc/cpu.md: at tt, halving the step moves startup_us by 0.11 us against a tenth of margin of 1.98 us,
+       and width_us by 16 ns against 56 ns (scratch copies of the bench).
+   * - V5
+     - Gear at a thirtieth of a period damps the tank in notch, backscatter and supply_high, and a failure
+       note gave the wrong sign.
+     - Makes the notch and backscatter figures pessimistic
+     - Supply benches at gear and a 64th, notch at the trapezoidal method and a twentieth, backscatter at the
+       trapezoidal method and a fortieth; the note is corrected
+     - doc/cpu.md: the drive-1 notch width is 3.1912 us at the trapezoidal twentieth, 3.2037 us at a
+       fortieth and 3.1913 us with gear at a 64th; the backscatter depth is 49.45%, 50.84% and 50.41%.
+   * - V6
+     - The slicer's release point, about 7 mV below its average, lies above the average in 8 of 30 mismatch
+       samples at tt, so a slicer left low with a steady carrier stays low.
+     - Would hold demod_out low after a disturbance without a notch
+     - None in the circuit yet. Start-up and the end of every notch raise the envelope above its average,
+       which releases it. The slicer_offset bench raises the envelope first, and the cell's comment states it.
+     - slicer_trip_offset at every corner over 30 samples: 23.5 to 71.2 mV at tt, 26.9 to 73.3 mV at ss_cold
+       and 36.9 to 81.6 mV at ff_hot (signoff sim of slicer_offset), against 10 to 95 mV.
+
+The review also found that the slicer's comment gave its offset as 25 mV, where it is 48 mV at tt, and that
+the envelope's comment gave its ripple as under 1 mV, where it is 68 mV peak to peak at twice the carrier at
+drive 4 and ff_hot (signoff sim of notch). Both comments now give the measured figures.
