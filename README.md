@@ -8,7 +8,8 @@ the reader's pulse-interval-encoded commands, and a switch across the tank backs
 wafer sort, a serial test-mode controller routes VDD/4 or the modulator gate to one analog test pin.
 
 Every block is hand-written SPICE on the sky130A kit, the controller is SystemVerilog synthesised to
-sky130_fd_sc_hd, and the measurements are Python.
+sky130_fd_sc_hd, and the measurements are Python. The rectifier and the limiter are drawn by a klayout.db
+script (layout/core.py), and the front end simulates the limiter from its extracted layout.
 
 ## Block diagram
 
@@ -21,7 +22,7 @@ sky130_fd_sc_hd, and the measurements are Python.
         +---------+--------+---------+-----------+       +-------------+----------+
         |         |        |         |           |       |             |          |
     tank_cap  rectifier  envelope  modulator     |   reservoir      limiter    divider --+
-     (MIM)    (3 cells)    |      switch+driver  |    (MIM)       (diode+shunt)  (/4)    |
+     (MIM)    (3 cells)    |      switch+driver  |    (MIM)       (chain+shunt)  (/4)    |
                   |        v         ^  ^        |                                        v
                   +--vdd  slicer     |  mod_force|           test_pin <--- test_mux <-- div_out
                            |       mod_in        |                          ^   ^-- mod_gate
@@ -71,11 +72,16 @@ make test       # runs the measurement tests, then the whole sign-off, then prin
 ```
 
 `make calibrate` finds the two drive levels again after a change to the rectifier or the tank and
-rewrites benches/drive.spice.
+rewrites benches/drive.spice. `make layout` draws the rectifier and the limiter into build/gds, and
+`make pictures` redraws doc/layout_rectifier.png and doc/layout_limiter.png from them. Two records run
+outside CI: `make crossings` runs the blocks' benches at the crossings of the specification's ranges
+(doc/crossings.md), and `make pie_stream` runs six PIE symbols at drive 1 and ss_cold from cold.
 
-The project needs these tools: ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy,
-scipy and pytest, and `signoff`, the project's sign-off command. `signoff run signoff/salvage_frontend.toml`
-judges every row of the specification at every corner and prints a verdict as its last line. Only
+The project needs these tools: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, a Python
+with the klayout module (named by PYTHON_EXE), Python 3 with numpy, scipy and pytest, and `signoff`, the
+project's sign-off command. `signoff run signoff/salvage_frontend.toml` judges every row of the
+specification at every corner, and signoff/rectifier.toml and signoff/limiter.toml judge the drawn blocks
+(DRC, LVS and a row on the extracted block). Each prints a verdict as its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in
 signoff/pending, which `make test` prints at the end of every run.
 
@@ -108,6 +114,8 @@ and the controller in reset.
 | benches/ | One ngspice deck a figure group, the link model and the generated drive levels |
 | measure/ | Pulse, PIE and efficiency measurements, run as the benches' post scripts |
 | scripts/ | Synthesis, netlisting of the controller, drive calibration and the well-junction models |
-| signoff/ | The sign-off configuration, its locked limits and the pending list |
-| doc/ | Design review, design failures and CPU times |
+| layout/ | The layout script of the drawn core and its picture script |
+| records/ | Corners and decks of the records run outside CI (crossings, six-symbol stream) |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| doc/ | Design review, design failures, crossings, CPU times and layout pictures |
 | tests/ | Tests of the measurement code, their cases and the planted faults |
