@@ -4,7 +4,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/salvage_frontend.toml
-CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(CONFIG) $(DRAWN)
 LOGIC := build/logic
 export TMPDIR ?= /tmp
 
@@ -91,11 +92,19 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# run every configuration, print the pending list whatever the verdicts, then pass them on
+# run the drawn blocks' configurations beside the front end's, print the pending list whatever the
+# verdicts, then pass them on
 test: build pytest
-	@status=0; for config in $(CONFIGS); do \
-	    echo "test: signoff run $$config"; signoff run $$config || status=1; \
-	done; $(MAKE) -s pending; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(DRAWN); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "test: signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN); do \
+	    echo "test: signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	$(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build
