@@ -3,7 +3,7 @@ one reader notch at drive {drive}
 .include benches/drive.spice
 .include benches/core.spice
 .param period={1/922e6} emf={drive*emf1} dip={0.2*drive*emf1}
-.param vdd_start={drive > 2 ? 1.67 : 1.4} env_start={drive > 2 ? 0.685 : 0.45}
+.param vdd_start={drive > 2 ? 1.67 : 1.4} env_start={drive > 2 ? 0.62 : 0.40}
 
 * carrier on over 20 cycles, notch of depth 0.8 with 50% points at 6 us and 9 us and 0.3 us edges
 venv env 0 pwl(0 0 {20*period} {emf} 5.85u {emf} 6.15u {dip} 8.85u {dip} 9.15u {emf})
@@ -16,9 +16,10 @@ vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
 * Start the supply and the envelope average near their settled values, because the 560 pF reservoir
-* and the 4.4 us average would take tens of microseconds from cold. The starts sit midway between the
-* corners' settled values, and the bench prints what is left of the difference before the notch. A
-* residual of 25 mV moves each pulse edge by about 25 ns, since the envelope falls at about 1 V/us.
+* and the 4.4 us average would take tens of microseconds from cold. The envelope starts below its
+* settled value at every corner, because an average started above the envelope by more than the slicer's
+* offset holds demod_out low until the notch. The bench prints what is left of the difference before the
+* notch. A residual of 40 mV moves each pulse edge by about 40 ns, since the envelope falls at about 1 V/us.
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options reltol=1e-3 klu bypass=1 num_threads=1
