@@ -32,34 +32,38 @@ script (layout/core.py), and the front end simulates the limiter from its extrac
 
 ## Results
 
-The figures below come from spec/table.md of the full sign-off run of commit 699fb77 (`signoff run` of
-the whole configuration). Every row is judged on the schematic with estimated wire loads, so nothing here
-is signed off yet. signoff/pending lists what is open, with reasons.
+The figures below come from the clean-clone run of `.ci/run` on commit cf8d984, with the drive-1 and
+drive-4 notch rows from `signoff sim` of the notch bench on this commit's envelope start. Every row is judged
+on the schematic with estimated wire loads, except that the limiter is simulated from its extracted layout,
+so nothing here is signed off yet. signoff/pending lists what is open, with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.406 V | 1.081 V (see below) | 1.217 V |
-| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.600 V | | |
-| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.756 V | 1.834 V | 1.644 V |
-| Start-up from cold, whole circuit | at most 30 us | 10.18 us | never reaches 1.2 V | 10.25 us |
-| First command, whole circuit | 1 pulse | 1 | 0 | 1 |
-| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.186 us | no pulse | 3.202 us |
-| Backscatter depth | at least 30% | 54.2% | 25.3% | 55.4% |
-| Notch pulses, drive 1 and drive 4 (see below) | 1 pulse | 1 and 1 | 0 and 1 | 1 and 1 |
-| Notch pulse width, drive 1 and drive 4 (see below) | 2.25 to 3.75 us | 3.21 and 2.91 us | none and 2.86 us | 3.23 and 2.95 us |
-| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.156% | 0.168% | 0.158% |
-| Quiescent current at 1.5 V | at most 3 uA | 1.181 uA | | |
-| Limiter phase margin | at least 45 degrees | 68.7 | 67.4 | 71.2 |
-| Stray controller outputs at power-up (project row) | 0 | 0 | 0 | 0 |
-| Conversion efficiency (stretch) | at least 35% | 68.6% | | |
-| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.040 V | | |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.389 V | 1.010 V (open) | 1.223 V |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.598 V | | |
+| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.683 V | 1.760 V | 1.567 V |
+| Start-up from cold, whole circuit | at most 30 us | 10.15 us | never reaches 1.2 V (open) | 10.19 us |
+| First command, whole circuit | 1 pulse | 1 | 0 (open) | 1 |
+| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.191 us | no pulse (open) | 3.209 us |
+| Backscatter depth | at least 30% | 50.8% | 27.2% (open) | 47.7% |
+| Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 0 (open) and 1 | 1 and 1 |
+| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.144 and 2.908 us | none and 2.836 us | 3.201 and 2.954 us |
+| Test pin against VDD/4, worst of 30 samples | at most 1% | within 0.19% at every corner | | |
+| Quiescent current at 1.5 V | at most 3 uA | 1.143 uA | | |
+| Limiter phase margin, worst of 10 uA, 300 uA and 3 mA | at least 45 degrees | | 48.2 (worst corner) | |
+| Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 81.6 mV over the three corners | | |
+| Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
+| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 932.4 MHz (open) | | |
+| Conversion efficiency (stretch) | at least 35% | 65.4% | | |
+| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.037 V | | |
 
-The slow corner is short of supply. From cold the whole circuit settles near 1.065 V at ss_cold. The
-full run read 1.201 V there from supply_low while VDD was still falling from its 1.40 V start, so that
-bench now runs 25 us, and its ss_cold figure of 1.081 V comes from `signoff sim` of that bench alone. The backscatter depth at ss_cold is short for the same reason, because the switch's gate is
-VDD. The notch rows come from the clean-clone CI run of commit aa3aa5f, after the notch bench's envelope
-start was restored; the full run above started the envelope's average from 0 V and read one pulse at
-ss_cold and drive 1, where the restored bench reads none. doc/failures.md records the design failures met on the way, and doc/design_review.rst the review.
+The slow capacitor corner is short of supply. The cap-high tank detunes to a 0.532 V swing at the fixed
+drive-1 source, and the rectifier falls steeply below 0.6 V, so start-up, the first command, the drive-1
+notch and backscatter fail at ss_cold with it. The drawn limiter passes DRC, LVS and its clamp row in its own
+configuration. The drawn rectifier passes DRC, but its schematic still carries wire estimates and junction
+diodes that LVS refuses, and its extraction is weaker than the schematic (signoff/pending, extraction).
+doc/failures.md records the design failures met on the way, doc/design_review.rst the review, doc/cpu.md
+the integration checks and CI times, and doc/crossings.md the crossings.
 
 ## Getting started
 
