@@ -32,8 +32,8 @@ script (layout/core.py), and the front end simulates the limiter from its extrac
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit cf8d984, with the drive-1 and
-drive-4 notch rows from `signoff sim` of the notch bench on this commit's envelope start. Every row is judged
+The figures below come from the clean-clone run of `.ci/run` on commit cf8d984, with the notch rows and the
+limiter clamp from `signoff sim` of their benches on the commit that gave the notch its present start. Every row is judged
 on the schematic with estimated wire loads, except that the limiter is simulated from its extracted layout,
 so nothing here is signed off yet. signoff/pending lists what is open, with reasons.
 
