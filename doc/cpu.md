@@ -29,4 +29,17 @@ when the halved step moves it by less than a tenth of its row's margin.
 
 For backscatter the coarser step was run instead of the finer one, so the table shows that a twentieth is
 already within a tenth of the margin and the bench runs at a fortieth. These runs were made on the schematic
-before the rectifier was last changed, and were not repeated on the final circuit.
+of the present rectifier before the limiter was drawn. They were not repeated with the extracted limiter, which
+only the supply_high peak and the notch rows at drive 4 depend on.
+
+## CI time
+
+The clean-clone run of `.ci/run` on commit cf8d984 ran on the eight-core machine. The front end's
+configuration took 1316 s for its rows (signoff's spec check), about 22 minutes, with the three frontend
+runs and the three 23,000-cycle supply_low runs as the longest, each about 11 to 14 minutes on one core.
+The drawn limiter's configuration took seconds. The drawn rectifier's configuration simulates its
+1,089-transistor extraction at tt for 20 to 27 CPU-minutes. In that run the configurations ran one after
+the other, so the whole run took longer than 30 minutes; `make test` now runs the drawn blocks'
+configurations beside the front end's, which was not yet timed in a whole run. `.ci/run` prints the wall
+time and the CPU time of `make test` and of the whole run at its end. ci_duration stays on the pending
+list until a whole run is shown within 30 minutes and 150 CPU-minutes.
