@@ -34,12 +34,12 @@ only the supply_high peak and the notch rows at drive 4 depend on.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit cf8d984 ran on the eight-core machine. The front end's
-configuration took 1316 s for its rows (signoff's spec check), about 22 minutes, with the three frontend
-runs and the three 23,000-cycle supply_low runs as the longest, each about 11 to 14 minutes on one core.
-The drawn limiter's configuration took seconds. The drawn rectifier's configuration simulates its
-1,089-transistor extraction at tt for 20 to 27 CPU-minutes. In that run the configurations ran one after
-the other, so the whole run took longer than 30 minutes; `make test` now runs the drawn blocks'
-configurations beside the front end's, which was not yet timed in a whole run. `.ci/run` prints the wall
-time and the CPU time of `make test` and of the whole run at its end. ci_duration stays on the pending
-list until a whole run is shown within 30 minutes and 150 CPU-minutes.
+The clean-clone run of `.ci/run` on commit cf8d984 on the eight-core machine printed 2399 s of wall time
+for `make test` (40 minutes) and 10,704 s of user plus 92 s of system CPU time (180 CPU-minutes). The front
+end's configuration took 1316 s for its rows, with the three frontend runs and the three 23,000-cycle
+supply_low runs as the longest, each 11 to 14 minutes on one core. The drawn limiter's configuration took
+seconds, and the drawn rectifier's took 1069 s for its one row, the budget bench at tt on the
+1,089-transistor extraction. In that run the configurations ran one after the other. `make test` now runs
+the drawn blocks' configurations beside the front end's, which shortens the wall time to about the front
+end's but leaves the CPU time over the 150 CPU-minutes. A whole run of that arrangement has not been timed.
+ci_duration stays on the pending list with these figures.
