@@ -34,12 +34,14 @@ only the supply_high peak and the notch rows at drive 4 depend on.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit cf8d984 on the eight-core machine printed 2399 s of wall time
-for `make test` (40 minutes) and 10,704 s of user plus 92 s of system CPU time (180 CPU-minutes). The front
-end's configuration took 1316 s for its rows, with the three frontend runs and the three 23,000-cycle
-supply_low runs as the longest, each 11 to 14 minutes on one core. The drawn limiter's configuration took
-seconds, and the drawn rectifier's took 1069 s for its one row, the budget bench at tt on the
-1,089-transistor extraction. In that run the configurations ran one after the other. `make test` now runs
-the drawn blocks' configurations beside the front end's, which shortens the wall time to about the front
-end's but leaves the CPU time over the 150 CPU-minutes. A whole run of that arrangement has not been timed.
-ci_duration stays on the pending list with these figures.
+The clean-clone run of `.ci/run` on commit 0cf21dc, on the eight-core machine, passed (SIGNOFF OPEN for the
+front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter, every failure on the pending list).
+`make test` took 1619 s of wall time (27 minutes) and 12,030 s of user plus 125 s of system CPU time
+(203 CPU-minutes). The front end's rows took 1615 s, with the three frontend runs and the three
+23,000-cycle supply_low runs as the longest, and the drawn rectifier's configuration ran beside it, spending
+1586 s on its one row, the budget bench at tt on the 1,089-transistor extraction. The wall time meets the
+30-minute aim on eight cores, but the CPU time is over the 150 CPU-minutes, so a two-core machine would
+need about 100 minutes. ci_duration stays on the pending list with these figures.
+
+The earlier clean-clone run on commit cf8d984, with the configurations one after the other, took 2399 s of
+wall time and 180 CPU-minutes.
