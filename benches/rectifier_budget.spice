@@ -1,5 +1,5 @@
 * rectifier budget at a 0.50 V swing
-.param period={1/922e6} swing=0.50 rsource=2.5
+.param period={1/922e6} swing=0.50 rsource=2.5 vdd_start=1.2
 
 * differential source, 2.5 Ohm on each side, 20 cycle ramp
 vamp amp 0 pwl(0 0 {20*period} {swing/2})
@@ -8,19 +8,30 @@ bsource_n src_n 0 v = -v(amp)*sin(2*pi*922e6*time)
 rsource_p src_p coil_p {rsource}
 rsource_n src_n coil_n {rsource}
 
-* rectifier, 40 uA load and a 20 pF reservoir stand-in
-xrect coil_p coil_n vdd 0 rectifier
-xres vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-iload vdd 0 40u
+* rectifier with its well junctions and a 5 pF reservoir stand-in
+xrect coil_p coil_n vdd 0 mid1 mid2 rectifier
+xwells mid1 mid2 vdd 0 rectifier_wells
+xres vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* 40 uA load, which fades below 0.1 V as any real load does, so that a cold start cannot drive vdd negative
+bload vdd 0 i = 40u*(1 - exp(-max(v(vdd), 0)/0.05))
+
+* start near the settled point; the same figure from cold is recorded in doc/rectifier.md
+.ic v(vdd)={vdd_start} v(mid1)={vdd_start/3} v(mid2)={2*vdd_start/3}
++ v(xrect.bn1)=0.55 v(xrect.bn2)={vdd_start/3+0.55} v(xrect.bn3)={2*vdd_start/3+0.55}
++ v(xrect.bp1)={vdd_start/3-0.65} v(xrect.bp2)={2*vdd_start/3-0.65} v(xrect.bp3)={vdd_start-0.65}
++ v(xrect.gn_p1)=0.55 v(xrect.gn_n1)=0.55 v(xrect.gp_p1)={vdd_start/3-0.65} v(xrect.gp_n1)={vdd_start/3-0.65}
++ v(xrect.gn_p2)={vdd_start/3+0.55} v(xrect.gn_n2)={vdd_start/3+0.55} v(xrect.gp_p2)={2*vdd_start/3-0.65} v(xrect.gp_n2)={2*vdd_start/3-0.65}
++ v(xrect.gn_p3)={2*vdd_start/3+0.55} v(xrect.gn_n3)={2*vdd_start/3+0.55} v(xrect.gp_p3)={vdd_start-0.65} v(xrect.gp_n3)={vdd_start-0.65}
 
 .options method=gear reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n)
-.tran {period/64} {3000*period} 0 {period/64} uic
+.tran {period/64} {6000*period} 0 {period/64} uic
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
-let t2 = 3000/922e6
+let t2 = 6000/922e6
 let t1 = t2 - 100/922e6
 let t0 = t2 - 1000/922e6
 let t0b = t0 + 100/922e6

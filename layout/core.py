@@ -22,55 +22,53 @@ LIMITER = {
     "xshunt4": dict(kind="nfet", nets=("vdd", "gate", "vss"), w=3.5, l=0.15, nf=1),
 }
 
+def pump(chain, k, coils):
+    """The five natives and four pump caps of one bias chain; coils names each cap's coil terminal."""
+    devices = {"xp%s%d%s" % (chain, k, s): dict(w=2, l=0.9, nf=1) for s in "abcde"}
+    devices.update({"xcp%s%d%s" % (chain, k, s): dict(w=4, l=4, coil=coil) for s, coil in zip("abcd", coils)})
+    return devices
+
+
 # Rectifier devices by instance name. Each switch pair is drawn in rows of interleaved finger
 # pairs (ABBA), so rows must divide nf / 2 into an even number. coil names the coil terminal
 # on a pump capacitor's bottom plate.
 RECTIFIER = {
     # cell 1
     "xcnp1": dict(w=32, l=32), "xcnn1": dict(w=32, l=32), "xcpp1": dict(w=52, l=52),
-    "xcpn1": dict(w=52, l=52), "xcp1": dict(w=47, l=47), "xcn1": dict(w=47, l=47),
+    "xcpn1": dict(w=52, l=52), "xcp1": dict(w=60, l=60), "xcn1": dict(w=60, l=60),
     "xrnp1": dict(w=0.35, l=200), "xrnn1": dict(w=0.35, l=200), "xrpp1": dict(w=0.35, l=200),
     "xrpn1": dict(w=0.35, l=200),
-    "xkn11": dict(w=1, l=0.15, nf=1), "xkn21": dict(w=1, l=0.15, nf=1), "xkp11": dict(w=1, l=0.15, nf=1),
-    "xkp21": dict(w=1, l=0.15, nf=1),
-    "xmnp1": dict(w=100, l=0.15, nf=40, rows=1), "xmnn1": dict(w=100, l=0.15, nf=40, rows=1),
-    "xmpp1": dict(w=300, l=0.15, nf=120, rows=3), "xmpn1": dict(w=300, l=0.15, nf=120, rows=3),
+    "xmnp1": dict(w=50, l=0.15, nf=20, rows=1), "xmnn1": dict(w=50, l=0.15, nf=20, rows=1),
+    "xmpp1": dict(w=150, l=0.15, nf=60, rows=3), "xmpn1": dict(w=150, l=0.15, nf=60, rows=3),
     "xcs1": dict(w=50, l=50),
     # cell 2
     "xcnp2": dict(w=32, l=32), "xcnn2": dict(w=32, l=32), "xcpp2": dict(w=52, l=52),
-    "xcpn2": dict(w=52, l=52), "xcp2": dict(w=47, l=47), "xcn2": dict(w=47, l=47),
+    "xcpn2": dict(w=52, l=52), "xcp2": dict(w=60, l=60), "xcn2": dict(w=60, l=60),
     "xrnp2": dict(w=0.35, l=200), "xrnn2": dict(w=0.35, l=200), "xrpp2": dict(w=0.35, l=200),
     "xrpn2": dict(w=0.35, l=200),
-    "xkn12": dict(w=1, l=0.15, nf=1), "xkn22": dict(w=1, l=0.15, nf=1), "xkp12": dict(w=1, l=0.15, nf=1),
-    "xkp22": dict(w=1, l=0.15, nf=1),
-    "xmnp2": dict(w=100, l=0.15, nf=40, rows=1), "xmnn2": dict(w=100, l=0.15, nf=40, rows=1),
-    "xmpp2": dict(w=300, l=0.15, nf=120, rows=3), "xmpn2": dict(w=300, l=0.15, nf=120, rows=3),
+    "xmnp2": dict(w=50, l=0.15, nf=20, rows=1), "xmnn2": dict(w=50, l=0.15, nf=20, rows=1),
+    "xmpp2": dict(w=150, l=0.15, nf=60, rows=3), "xmpn2": dict(w=150, l=0.15, nf=60, rows=3),
     "xcs2": dict(w=50, l=50),
     # cell 3
     "xcnp3": dict(w=32, l=32), "xcnn3": dict(w=32, l=32), "xcpp3": dict(w=52, l=52),
-    "xcpn3": dict(w=52, l=52), "xcp3": dict(w=47, l=47), "xcn3": dict(w=47, l=47),
+    "xcpn3": dict(w=52, l=52), "xcp3": dict(w=60, l=60), "xcn3": dict(w=60, l=60),
     "xrnp3": dict(w=0.35, l=200), "xrnn3": dict(w=0.35, l=200), "xrpp3": dict(w=0.35, l=200),
     "xrpn3": dict(w=0.35, l=200),
-    "xkn13": dict(w=1, l=0.15, nf=1), "xkn23": dict(w=1, l=0.15, nf=1), "xkp13": dict(w=1, l=0.15, nf=1),
-    "xkp23": dict(w=1, l=0.15, nf=1),
-    "xmnp3": dict(w=100, l=0.15, nf=40, rows=1), "xmnn3": dict(w=100, l=0.15, nf=40, rows=1),
-    "xmpp3": dict(w=300, l=0.15, nf=120, rows=3), "xmpn3": dict(w=300, l=0.15, nf=120, rows=3),
+    "xmnp3": dict(w=50, l=0.15, nf=20, rows=1), "xmnn3": dict(w=50, l=0.15, nf=20, rows=1),
+    "xmpp3": dict(w=150, l=0.15, nf=60, rows=3), "xmpn3": dict(w=150, l=0.15, nf=60, rows=3),
     "xcs3": dict(w=50, l=50),
-    # pumps of cell 1
-    "xpn1a": dict(w=2, l=0.9, nf=1), "xpn1b": dict(w=2, l=0.9, nf=1), "xpn1c": dict(w=2, l=0.9, nf=1),
-    "xcpn1a": dict(w=5, l=5, coil="p"), "xcpn1b": dict(w=5, l=5, coil="n"), "xcsn1": dict(w=5, l=5),
-    "xpp1a": dict(w=2, l=0.9, nf=1), "xpp1b": dict(w=2, l=0.9, nf=1), "xpp1c": dict(w=2, l=0.9, nf=1),
-    "xcpp1a": dict(w=5, l=5, coil="n"), "xcpp1b": dict(w=5, l=5, coil="p"), "xcsp1": dict(w=5, l=5),
-    # pumps of cell 2
-    "xpn2a": dict(w=2, l=0.9, nf=1), "xpn2b": dict(w=2, l=0.9, nf=1), "xpn2c": dict(w=2, l=0.9, nf=1),
-    "xcpn2a": dict(w=5, l=5, coil="n"), "xcpn2b": dict(w=5, l=5, coil="p"), "xcsn2": dict(w=5, l=5),
-    "xpp2a": dict(w=2, l=0.9, nf=1), "xpp2b": dict(w=2, l=0.9, nf=1), "xpp2c": dict(w=2, l=0.9, nf=1),
-    "xcpp2a": dict(w=5, l=5, coil="p"), "xcpp2b": dict(w=5, l=5, coil="n"), "xcsp2": dict(w=5, l=5),
-    # pumps of cell 3
-    "xpn3a": dict(w=2, l=0.9, nf=1), "xpn3b": dict(w=2, l=0.9, nf=1), "xpn3c": dict(w=2, l=0.9, nf=1),
-    "xcpn3a": dict(w=5, l=5, coil="p"), "xcpn3b": dict(w=5, l=5, coil="n"), "xcsn3": dict(w=5, l=5),
-    "xpp3a": dict(w=2, l=0.9, nf=1), "xpp3b": dict(w=2, l=0.9, nf=1), "xpp3c": dict(w=2, l=0.9, nf=1),
-    "xcpp3a": dict(w=5, l=5, coil="n"), "xcpp3b": dict(w=5, l=5, coil="p"), "xcsp3": dict(w=5, l=5),
+    # bias of cell 1
+    **pump("n", 1, "npnp"), **pump("p", 1, "pnpn"),
+    "xqn1": dict(w=2.5, l=0.15, nf=1), "xqp1": dict(w=2.5, l=0.15, nf=1),
+    "xcsn1": dict(w=5, l=5), "xcsp1": dict(w=5, l=5),
+    # bias of cell 2
+    **pump("n", 2, "pnpn"), **pump("p", 2, "npnp"),
+    "xqn2": dict(w=2.5, l=0.15, nf=1), "xqp2": dict(w=2.5, l=0.15, nf=1),
+    "xcsn2": dict(w=5, l=5), "xcsp2": dict(w=5, l=5),
+    # bias of cell 3
+    **pump("n", 3, "npnp"), **pump("p", 3, "pnpn"),
+    "xqn3": dict(w=2.5, l=0.15, nf=1), "xqp3": dict(w=2.5, l=0.15, nf=1),
+    "xcsn3": dict(w=5, l=5), "xcsp3": dict(w=5, l=5),
 }
 
 
@@ -569,7 +567,6 @@ def draw_limiter(path):
 RAILS = ["vss", "mid1", "mid2", "vdd"]
 SWITCHES = {"n": (("xmnp", "in_p", "gn_n"), ("xmnn", "in_n", "gn_p")),
             "p": (("xmpp", "in_p", "gp_n"), ("xmpn", "in_n", "gp_p"))}
-CLAMPS = {"n": ("xkn", "gn"), "p": ("xkp", "gp")}
 
 
 def switch_rows(table, k, kind, rail):
@@ -594,33 +591,55 @@ def switch_rows(table, k, kind, rail):
     return [row] * a["rows"]
 
 
-def clamp_row(table, k, kind, rail):
-    """Cross-coupled clamp pair, drains outermost so that each leaves on its own side."""
-    name, prefix = CLAMPS[kind]
-    one, two = table["%s1%d" % (name, k)], table["%s2%d" % (name, k)]
-    assert (one["w"], one["l"], one["nf"]) == (two["w"], two["l"], two["nf"]) and one["nf"] == 1
-    left, right = "%s_p%d" % (prefix, k), "%s_n%d" % (prefix, k)
-    return dict(w=one["w"], l=one["l"], sd=[left, rail, right], gates=[right, left],
-                levels=[[(left, "left"), (right, "right")], [(rail, "left")]],
-                bars=[dict(side="top", net=right, gates=[0], exit="right"),
-                      dict(side="bottom", net=left, gates=[1], exit="left")])
+def replica_row(table, name, drain, rail):
+    """One diode-connected finger, its gate tied to the drain and each strap leaving on its own side."""
+    d = table[name]
+    assert d["nf"] == 1
+    return dict(w=d["w"], l=d["l"], sd=[rail, drain], gates=[drain],
+                levels=[[(rail, "left")], [(drain, "right")]],
+                bars=[dict(side="top", net=drain, gates=[0], ties=[1])])
+
+
+def share_levels(straps, sd, pitch):
+    """Put straps, taken in order along the row, on as few levels as the m2 spacing allows."""
+    def apart(left, right):
+        return (right[0] - left[1]) * pitch - 0.4 >= 0.14
+
+    levels = []
+    for net, side in straps:
+        places = [i for i, n in enumerate(sd) if n == net]
+        span = (min(places), max(places))
+        for level in levels:
+            if all(side != other_side and (apart(span, other) if side == "left" else apart(other, span))
+                   for _, other_side, other in level):
+                level.append((net, side, span))
+                break
+        else:
+            levels.append([(net, side, span)])
+    return [[(net, side) for net, side, _ in level] for level in levels]
 
 
 def pump_rows(table, k, low, high):
     """The two native diode chains of cell k, each gate tied to the diffusion on its left."""
     rows = []
     side = {"p": "left", "n": "right"}
-    for chain, nets, caps in (
-            ("n", [low, "pumpn%d_1" % k, "pumpn%d_2" % k, "bn%d" % k], ("xcpn%da" % k, "xcpn%db" % k)),
-            ("p", ["bp%d" % k, "pumpp%d_2" % k, "pumpp%d_1" % k, high], ("xcpp%db" % k, "xcpp%da" % k))):
-        sizes = [table["xp%s%d%s" % (chain, k, c)] for c in "abc"]
+    for chain in "np":
+        nodes = ["pump%s%d_%d" % (chain, k, i) for i in range(1, 5)]
+        caps = ["xcp%s%d%s" % (chain, k, s) for s in "abcd"]
+        if chain == "n":
+            nets = [low] + nodes + ["bn%d" % k]
+        else:
+            nets = ["bp%d" % k] + nodes[::-1] + [high]
+            caps = caps[::-1]
+        sizes = [table["xp%s%d%s" % (chain, k, s)] for s in "abcde"]
         assert len({(d["w"], d["l"], d["nf"]) for d in sizes}) == 1 and sizes[0]["nf"] == 1
+        gates = len(sizes)
         bars = [dict(side="top" if g % 2 == 0 else "bottom", net=nets[g], gates=[g], ties=[g])
-                for g in range(3)]
-        rows.append(dict(w=sizes[0]["w"], l=sizes[0]["l"], sd=nets, gates=nets[:3], bars=bars,
-                         levels=[[(nets[0], "left"), (nets[3], "right")],
-                                 [(nets[1], side[table[caps[0]]["coil"]])],
-                                 [(nets[2], side[table[caps[1]]["coil"]])]]))
+                for g in range(gates)]
+        straps = ([(nets[0], "left")] + [(node, side[table[cap]["coil"]]) for node, cap in zip(nets[1:-1], caps)]
+                  + [(nets[-1], "right")])
+        rows.append(dict(w=sizes[0]["w"], l=sizes[0]["l"], sd=nets, gates=nets[:gates], bars=bars,
+                         levels=share_levels(straps, nets, sizes[0]["l"] + SD)))
     return rows
 
 
@@ -653,7 +672,7 @@ class CapRow:
             if coil:
                 self.coil_plates.append(plate)
             inner = x1 if direction < 0 else x0
-            width = TRACK.get(top[:-1], TRACK.get(top[:4], 0.6))
+            width = track(top)
             tab = (inner + direction * (width / 2 + 0.3), width, top, "m4", y)
             self.tabs.append(tab)
             if not coil:
@@ -664,6 +683,10 @@ class CapRow:
 
 
 TRACK = {"in_p": 3.0, "in_n": 3.0, "gn_p": 1.0, "gn_n": 1.0, "gp_p": 1.0, "gp_n": 1.0, "pump": 0.4}
+
+
+def track(net):
+    return TRACK.get(net[:-1], TRACK.get(net[:4], 0.6))
 
 
 def channel(canvas, rows, top, hook):
@@ -701,10 +724,10 @@ def draw_rectifier(path):
         low, high = RAILS[k - 1], RAILS[k]
         natives = Block(canvas, shift[0], y, pump_rows(t, k, low, high), "n", marks=("hvi", "lvtn", "lvid"))
         y = natives.outer[3] + (1.0 if k == 1 else 3.6)
-        nmos = Block(canvas, shift[1], y, switch_rows(t, k, "n", low) + [clamp_row(t, k, "n", low)], "n",
-                     marks=("lvtn",))
-        pmos = Block(canvas, shift[2], nmos.outer[3] + (1.0 if k == 1 else 1.5),
-                     switch_rows(t, k, "p", high) + [clamp_row(t, k, "p", high)], "p", guard=(k == 1))
+        nmos_rows = switch_rows(t, k, "n", low) + [replica_row(t, "xqn%d" % k, "bn%d" % k, low)]
+        nmos = Block(canvas, shift[1], y, nmos_rows, "n", marks=("lvtn",))
+        pmos_rows = switch_rows(t, k, "p", high) + [replica_row(t, "xqp%d" % k, "bp%d" % k, high)]
+        pmos = Block(canvas, shift[2], nmos.outer[3] + (1.0 if k == 1 else 1.5), pmos_rows, "p", guard=(k == 1))
         blocks = [natives, nmos, pmos]
         outer = None
         if k > 1:
@@ -738,7 +761,7 @@ def draw_rectifier(path):
         side_of = {"p": "left", "n": "right"}
         pump = {"left": [], "right": []}
         for chain in "np":
-            for letter, node in (("a", 1), ("b", 2)):
+            for node, letter in enumerate("abcd", 1):
                 cap = "xcp%s%d%s" % (chain, k, letter)
                 pump[side_of[t[cap]["coil"]]].append((cap, "pump%s%d_%d" % (chain, k, node)))
         nets = {"left": ["in_p%d" % k, "gn_p%d" % k, "gp_p%d" % k, "bn%d" % k, "bp%d" % k]
@@ -753,16 +776,17 @@ def draw_rectifier(path):
 
         # capacitor rows and their channel
         edge = bank + local["left"].extent + 1.5 + res_w + 3.0
-        # Order the caps by how much a long track would load them: the 50 fF pump caps go nearest
-        # the centre, the input couplers furthest out.
+        # Order the caps by how much a long track would load them: the small hold and pump caps go
+        # nearest the centre, the input couplers furthest out.
         caps = {"left": [("xcsn%d" % k, "bn%d" % k, low)] + [(cap, net, "coil_p") for cap, net in pump["left"]]
                         + [("xcnp%d" % k, "gn_p%d" % k, "coil_p"), ("xcpp%d" % k, "gp_p%d" % k, "coil_p"),
                            ("xcp%d" % k, "in_p%d" % k, "coil_p")],
                 "right": [("xcsp%d" % k, high, "bp%d" % k)] + [(cap, net, "coil_n") for cap, net in pump["right"]]
                          + [("xcnn%d" % k, "gn_n%d" % k, "coil_n"), ("xcpn%d" % k, "gp_n%d" % k, "coil_n"),
                             ("xcn%d" % k, "in_n%d" % k, "coil_n")]}
-        # channel height: the seven tracks of one side and four bridges, with their spacing
-        height = (3.0 + 1.0 + 1.0 + 1.0 + 0.6 + 0.5 + 0.5) + 7 * 0.6 + 4 * (1.0 + 0.6) + 3.0
+        # channel height: the tracks of the fuller side and four bridges, with their spacing
+        height = max(sum(track(top) + 0.6 + (0.0 if bottom.startswith("coil") else 1.0 + 0.6)
+                         for _, top, bottom in caps[side]) for side in caps) + 4 * (1.0 + 0.6) + 3.0
         cap_y = snap(y + height + 1.5)
         rows = []
         for side, direction in (("left", -1), ("right", 1)):
@@ -811,7 +835,8 @@ def draw_rectifier(path):
             top = max(top, box[3])
         for bank_side in local.values():
             bank_side.draw()
-        y = snap(max(top, cap_y + 52.5) + 3.0)
+        tallest = max(t[name]["l"] for side in caps for name, _, _ in caps[side])
+        y = snap(max(top, cap_y + tallest + 0.5) + 3.0)
 
     # coil plates joined along the outer edge
     for side, name in (("left", "coil_p"), ("right", "coil_n")):
@@ -834,8 +859,8 @@ def draw_rectifier(path):
 
     for side in rails.values():
         side.draw()
-    rails["left"].label("vdd")
-    rails["left"].label("vss")
+    for net in RAILS:
+        rails["left"].label(net)
     c.save(path)
 
 

@@ -4,7 +4,8 @@
 
 * power path
 xtank coil_p coil_n vss tank_cap
-xrect coil_p coil_n vdd vss rectifier
+xrect coil_p coil_n vdd vss rect_mid1 rect_mid2 rectifier
+xwells rect_mid1 rect_mid2 vdd vss rectifier_wells
 xres vdd vss reservoir
 xlim vdd vss limiter
 
