@@ -9,11 +9,11 @@ CONFIGS := $(CONFIG) $(DRAWN)
 LOGIC := build/logic
 export TMPDIR ?= /tmp
 
-.PHONY: all build logic models layout pictures test pytest signoff pending frontend calibrate crossings pie_stream clean
+.PHONY: all build logic models layout extraction pictures test pytest signoff pending frontend calibrate crossings pie_stream clean
 
 all: build
 
-build: logic models layout
+build: logic models layout extraction
 
 models: build/models/kit_junctions.spice
 
@@ -37,6 +37,12 @@ $(LOGIC)/test_controller_cosim.vvp: rtl/test_controller.sv benches/cosim/test_co
 # the drawn core; PYTHON_EXE is a Python with the klayout module
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
+
+# the drawn rectifier as Magic extracts it, with its parallel fingers merged into one device each so
+# that the carrier benches cost no more than on the schematic
+extraction: layout
+	signoff extract signoff/rectifier.toml rectifier
+	$(PYTHON) scripts/merge_fingers.py build/extracted/rectifier.spice build/merged/rectifier.spice
 
 pictures: layout
 	$(PYTHON_EXE) layout/pictures.py build/gds

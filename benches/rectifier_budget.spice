@@ -1,5 +1,5 @@
 * rectifier budget at a 0.50 V swing
-.param period={1/922e6} swing=0.50 rsource=2.5 vdd_start=1.2
+.param period={1/922e6} swing=0.50 rsource=2.5 vdd_start=1.2 warm=1 cycles=6000
 
 * differential source, 2.5 Ohm on each side, 20 cycle ramp
 vamp amp 0 pwl(0 0 {20*period} {swing/2})
@@ -16,22 +16,23 @@ xres vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 40 uA load, which fades below 0.1 V as any real load does, so that a cold start cannot drive vdd negative
 bload vdd 0 i = 40u*(1 - exp(-max(v(vdd), 0)/0.05))
 
-* start near the settled point; the same figure from cold is recorded in doc/rectifier.md
-.ic v(vdd)={vdd_start} v(mid1)={vdd_start/3} v(mid2)={2*vdd_start/3}
-+ v(xrect.bn1)=0.55 v(xrect.bn2)={vdd_start/3+0.55} v(xrect.bn3)={2*vdd_start/3+0.55}
-+ v(xrect.bp1)={vdd_start/3-0.65} v(xrect.bp2)={2*vdd_start/3-0.65} v(xrect.bp3)={vdd_start-0.65}
-+ v(xrect.gn_p1)=0.55 v(xrect.gn_n1)=0.55 v(xrect.gp_p1)={vdd_start/3-0.65} v(xrect.gp_n1)={vdd_start/3-0.65}
-+ v(xrect.gn_p2)={vdd_start/3+0.55} v(xrect.gn_n2)={vdd_start/3+0.55} v(xrect.gp_p2)={2*vdd_start/3-0.65} v(xrect.gp_n2)={2*vdd_start/3-0.65}
-+ v(xrect.gn_p3)={2*vdd_start/3+0.55} v(xrect.gn_n3)={2*vdd_start/3+0.55} v(xrect.gp_p3)={vdd_start-0.65} v(xrect.gp_n3)={vdd_start-0.65}
+* start near the settled point, or from cold with warm=0 (recorded in doc/rectifier.md)
+.param vs={warm*vdd_start} bn={warm*0.55} bp={warm*0.65}
+.ic v(vdd)={vs} v(mid1)={vs/3} v(mid2)={2*vs/3}
++ v(xrect.bn1)={bn} v(xrect.bn2)={vs/3+bn} v(xrect.bn3)={2*vs/3+bn}
++ v(xrect.bp1)={vs/3-bp} v(xrect.bp2)={2*vs/3-bp} v(xrect.bp3)={vs-bp}
++ v(xrect.gn_p1)={bn} v(xrect.gn_n1)={bn} v(xrect.gp_p1)={vs/3-bp} v(xrect.gp_n1)={vs/3-bp}
++ v(xrect.gn_p2)={vs/3+bn} v(xrect.gn_n2)={vs/3+bn} v(xrect.gp_p2)={2*vs/3-bp} v(xrect.gp_n2)={2*vs/3-bp}
++ v(xrect.gn_p3)={2*vs/3+bn} v(xrect.gn_n3)={2*vs/3+bn} v(xrect.gp_p3)={vs-bp} v(xrect.gp_n3)={vs-bp}
 
 .options method=gear reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n)
-.tran {period/64} {6000*period} 0 {period/64} uic
+.tran {period/64} {cycles*period} 0 {period/64} uic
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
-let t2 = 6000/922e6
+let t2 = time[length(time)-1]
 let t1 = t2 - 100/922e6
 let t0 = t2 - 1000/922e6
 let t0b = t0 + 100/922e6

@@ -143,8 +143,8 @@ def main():
 
     # find both levels, one search on each core, each run starting near its settled supply
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(solve, "drive1", 0.600, 0.102, 0.104, 1.40)
-        lowest = pool.submit(solve, "drive_min", 0.500, 0.086, 0.089, 1.25)
+        first = pool.submit(solve, "drive1", 0.600, 0.1185, 0.1190, 1.47)
+        lowest = pool.submit(solve, "drive_min", 0.500, 0.0953, 0.0958, 1.21)
         emf1, swing1, vdd1 = first.result()
         try:
             emf_min, swing_min, vdd_min = lowest.result()

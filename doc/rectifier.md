@@ -1,0 +1,62 @@
+# Rectifier
+
+The rectifier is three cross-coupled differential-drive cells stacked in DC series between vss, mid1, mid2
+and vdd. Every switch pair has its own MIM gate couplers from the coil, so that the coil's swing drives
+each gate around a DC bias instead of around the switch's source. The bias of each pair comes from a
+five-diode Dickson pump of native devices on the coil, referenced to the pair's source and clamped by a
+diode-connected replica of one finger of the switch. The bias therefore sits at the switch's own threshold
+at every corner (NMOS 0.42 to 0.60 V, PMOS 0.43 to 0.75 V at 100 nA/um from ff_hot to ss_cold), and the
+0.25 V single-ended swing turns the switch on in its half cycle and off in the other. The pumps need no
+stage output, so every cell gets its bias from the first cycles of a cold start, and without a carrier
+every pair rests on its own source.
+
+| Device | Size | Reason |
+|---|---|---|
+| NMOS switches | nfet_01v8_lvt 50/0.15, 20 fingers | wider switches add more drain capacitance than they save in drop at 0.50 V |
+| PMOS switches | pfet_01v8 150/0.15, 60 fingers | three times the NMOS for the holes' mobility |
+| Input couplers | 60 x 60 um MIM, 7.2 pF | the input nodes keep 96% of the coil's swing |
+| Gate couplers | 32 x 32 and 52 x 52 um MIM | 95% of the swing reaches the gates |
+| Bias pumps | five nfet_03v3_nvt 2/0.9 diodes, four 32 fF MIM | about 1 V unloaded at ss_cold, a few uA into the replica |
+| Replicas | one switch finger, 2.5/0.15, diode-connected | the bias follows the switch's threshold |
+| Stage capacitors | 50 x 50 um MIM, 5.1 pF | ripple of each cell |
+
+The well junctions of the two upper cells (each NMOS p-well on its deep n-well, and the deep n-well on the
+substrate) are in rectifier_wells beside the rectifier, because Magic extracts no well junction.
+
+## Output against swing
+
+The budget bench drives the rectifier alone from an ideal differential source (2.5 Ohm a side) with the
+40 uA load and a 5 pF reservoir, and reads VDD over the last 100 of 6000 cycles. The table gives VDD on the
+drawn rectifier's extraction (Magic's netlist with its parallel fingers merged), from `signoff sim` of
+rectifier_budget with `--at swing=...` at each corner on commit bf1d925 with the present bench. Every run
+moved by less than 1.9 mV over its last 1000 cycles.
+
+| Swing (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.45 | 1.021 | no figure (time step too small) | 1.001 |
+| 0.50 | 1.185 | 1.194 | 1.153 |
+| 0.55 | 1.326 | 1.347 | 1.291 |
+| 0.60 | 1.455 | 1.477 | 1.420 |
+| 0.65 | 1.575 | 1.596 | 1.543 |
+
+The architecture's budget, 1.25 V from 0.50 V, is not met: the cell gives 1.15 to 1.19 V there, about
+0.1 V more than the previous cell with fixed pump offsets (0.95 V at tt and 1.09 V at ff_hot on the
+schematic). At 0.6 V and tt it gives the 1.45 V that the budget assumes. The loss at 0.50 V is the share of
+the swing taken by the input nodes' own capacitance and the conduction of both switches near each zero
+crossing, where a gate swing of 0.23 V cannot hold one switch fully off while the other is on. The attempts
+are in doc/failures.md. On the schematic the same bench gives 1.203, 1.220 and 1.170 V at tt, ss_cold and
+ff_hot.
+
+## One operating point
+
+The budget bench starts near its settled point. With `--at warm=0` it starts from cold, with every node at
+zero, and with `--at cycles=12000` it runs long enough to settle from there.
+
+| Corner | From 1.2 V (6000 cycles) | From cold (12000 cycles) |
+|---|---|---|
+| tt | 1.185 | 1.186 |
+| ss_cold | 1.194 | 1.188, still rising by 8.5 mV over the last 1000 cycles |
+| ff_hot | 1.153 | 1.153 |
+
+Both starts reach the same VDD at tt and ff_hot, and at ss_cold the cold start is still approaching it from
+below (`signoff sim` runs on commit bf1d925). The stack has no second, lower operating point.
