@@ -41,7 +41,7 @@ layout:
 # the drawn rectifier as Magic extracts it, with its parallel fingers merged into one device each so
 # that the carrier benches cost no more than on the schematic
 extraction: layout
-	signoff extract signoff/rectifier.toml rectifier
+	signoff extract layout/extract.toml rectifier
 	$(PYTHON) scripts/merge_fingers.py build/extracted/rectifier.spice build/merged/rectifier.spice
 
 pictures: layout

@@ -119,15 +119,37 @@ to 0.440 V by the end of the 6.25 us on-time and kept falling through the off ha
 operating point once its supply sagged. With the pumped offsets the depth is 54.2% at tt, and the lowest
 VDD of a drive-1 notch is 1.124 V (full sign-off run of commit 699fb77).
 
-**The drawn rectifier is weaker than its schematic.** On the 0.50 V budget bench the extracted rectifier gave
-0.665 V at tt and 0.238 V at ss_cold against 0.951 V and 0.631 V for the schematic (scratch runs of the budget
-bench, 3000 cycles, not settled in either). Without any parasitics the extraction gives 0.968 V, and without
-only the pump nodes' wiring 0.915 V, against 0.734 V with everything (scratch runs at tt with the fingers merged),
-so most of the loss is the 18 to 21 fF of wiring on each 50 fF pump node. The drawn switches also differ from
-the schematic: the kit's model takes its bin from the total width of a `w nf` device, and 40 separate 2.5 um
-fingers of nfet_01v8_lvt carry 92 uA where `w=100 nf=40` carries 124 uA (scratch DC runs at tt, 0.6 V of gate
-drive). The extraction holds 1,089 transistors and costs 20 to 27 CPU-minutes a corner. The front end
-therefore still simulates the rectifier's schematic, and both findings are open.
+**The drawn rectifier was weaker than its schematic.** On the 0.50 V budget bench the extraction of the
+previous cell gave 0.665 V at tt against 0.951 V for the schematic (scratch runs of the budget bench, 3000
+cycles, not settled in either), mostly from 18 to 21 fF of wiring on each 50 fF pump node, and its 1,089
+transistors cost 20 to 27 CPU-minutes a corner. The present cell's pumps drive replicas that hold each bias
+near the switch's threshold, so pump wiring matters less: its extraction gives 1.185 V at tt against 1.203 V
+for the schematic (signoff sim of rectifier_budget at tt on commit 67bea31). Magic writes every finger as
+its own device, which kept the extraction slow, so scripts/merge_fingers.py merges parallel fingers into one
+`w nf` device each and keeps every capacitance. The merge is exact: 20 fingers of nfet_01v8_lvt 2.5/0.15,
+the same device with m=20 and `w=50 nf=20` carry the same 46.0 uA at 0.6 V of gate drive, and pfet_01v8
+`w=150 nf=60` the same 39.1 uA as 60 fingers (scratch DC runs at tt). An earlier note that separate fingers
+carry less current than a `w nf` device was not borne out by these runs.
+
+**The rectifier misses its 1.25 V budget at 0.50 V.** The previous cell, with native pumps giving a fixed
+0.5 V offset, gave 0.855 V at ss_cold and 1.089 V at ff_hot from an ideal 0.50 V swing (scratch runs of the
+rectifier alone, 40 uA, 5 pF, 6000 to 10000 cycles, settled). The pfet_01v8 threshold spreads from 0.43 V at
+ff_hot to 0.75 V at ss_cold (100 nA/um), so that offset left the PMOS off at ss_cold. Three attempts
+followed, all on the same scratch bench.
+1. Replica clamps. Each pump was given four stages and clamped by a diode-connected replica of the switch,
+   without the cross-coupled clamps: 1.198 V at ss_cold and 1.132 V at ff_hot. Putting the clamps back
+   lowered ss_cold to 1.092 V.
+2. Bias level. Replicas of 1, 2.5, 10 and 25 um and stronger pumps moved VDD by at most 30 mV (best 1.203 V
+   at ss_cold and 1.149 V at ff_hot, with 2.5 um). Load hardly mattered (1.247 V at 5 uA against 1.201 V at
+   40 uA), so the loss is not the switches' on-resistance. It is the share of the swing lost on the input
+   nodes (93% of the coil's swing reached them) and the conduction of both switches near each zero crossing,
+   which a gate swing of 0.23 V around the threshold cannot avoid.
+3. Sizes. Halving the switches and widening the input couplers from 4.4 to 7.2 pF gave 1.222 V and 1.175 V;
+   9 pF couplers gave 1.231 V and 1.186 V, and doubled switches 1.143 V and 1.051 V.
+The cell now uses the third attempt with 7.2 pF couplers and 32 fF pump capacitors. Its extraction gives
+1.185, 1.194 and 1.153 V at tt, ss_cold and ff_hot (signoff sim on commit 67bea31), so rectifier_budget
+stays pending. The supply row depends on the swing that the tank actually delivers at drive 1, which is
+above 0.50 V at both capacitor corners.
 
 **The six-symbol stream was lost at ss_cold.** From cold at drive 1 and ss_cold, VDD peaked at 1.032 V at
 29.85 us and fell to 0.598 V during the stream, so no symbol was decoded (make pie_stream on commit b780e4f).

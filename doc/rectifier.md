@@ -28,7 +28,7 @@ substrate) are in rectifier_wells beside the rectifier, because Magic extracts n
 The budget bench drives the rectifier alone from an ideal differential source (2.5 Ohm a side) with the
 40 uA load and a 5 pF reservoir, and reads VDD over the last 100 of 6000 cycles. The table gives VDD on the
 drawn rectifier's extraction (Magic's netlist with its parallel fingers merged), from `signoff sim` of
-rectifier_budget with `--at swing=...` at each corner on commit bf1d925 with the present bench. Every run
+rectifier_budget with `--at swing=...` at each corner on the tree of commit 67bea31. Every run
 moved by less than 1.9 mV over its last 1000 cycles.
 
 | Swing (V) | tt | ss_cold | ff_hot |
@@ -59,4 +59,4 @@ zero, and with `--at cycles=12000` it runs long enough to settle from there.
 | ff_hot | 1.153 | 1.153 |
 
 Both starts reach the same VDD at tt and ff_hot, and at ss_cold the cold start is still approaching it from
-below (`signoff sim` runs on commit bf1d925). The stack has no second, lower operating point.
+below (`signoff sim` runs on the tree of commit 67bea31). The stack has no second, lower operating point.
