@@ -2,10 +2,11 @@
 .subckt tank_cap coil_p coil_n vss
 
 * tuning capacitor, two halves with opposite plates on each coil terminal
-* Each half is about 1.45 pF. With the coil's 49 fF, about 0.91 pF of rectifier input, and the
-* 50 fF envelope and 0.15 pF modulator budgets, the tank totals about 4.05 pF (922 MHz at tt).
-xtune_p coil_p coil_n sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xtune_n coil_n coil_p sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+* Each half is about 1.42 pF. Tuned with the drawn rectifier's extraction, whose coupler bottom plates add
+* about 0.4 pF to the coil against its schematic, so that the tank with every block totals about 4.05 pF
+* (922 MHz at tt).
+xtune_p coil_p coil_n sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xtune_n coil_n coil_p sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 
 * coil common-mode bias
 * About 200 kOhm a side, far above the few hundred Ohms of the loaded tank, and the only DC path of the coil.

@@ -87,8 +87,12 @@ def model_header():
 
 
 def cell_includes():
-    """Every leaf cell, as the core's parent netlist expects them."""
-    return "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice")))
+    """Every leaf cell, with the drawn rectifier's extraction in place of its schematic, as the benches use it."""
+    drawn = ROOT / "build" / "merged" / "rectifier.spice"
+    if not drawn.is_file():
+        raise SystemExit(f"calibrate: {drawn.relative_to(ROOT)} is missing; run make build first")
+    paths = [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.name != "rectifier.spice"]
+    return "\n".join(f".include {path}" for path in paths + [drawn])
 
 
 def core_lines():
@@ -143,7 +147,7 @@ def main():
 
     # find both levels, one search on each core, each run starting near its settled supply
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(solve, "drive1", 0.600, 0.1185, 0.1190, 1.47)
+        first = pool.submit(solve, "drive1", 0.600, 0.1185, 0.1195, 1.47)
         lowest = pool.submit(solve, "drive_min", 0.500, 0.0953, 0.0958, 1.21)
         emf1, swing1, vdd1 = first.result()
         try:
