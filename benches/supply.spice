@@ -15,13 +15,13 @@ rmod mod_drv mod_in 50
 .save v(vdd) v(coil_p) v(coil_n)
 
 * Gear needs a 64th of a period, because coarser steps damp the tank numerically and read VDD low.
-.tran {period/64} {23000*period} 0 {period/64}
+.tran {period/64} {12000*period} 0 {period/64}
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
 let period = 1/922e6
-let t2 = 23000*period
+let t2 = 12000*period
 let t1 = t2 - 100*period
 let t0 = t1 - 1000*period
 let t0b = t0 + 100*period

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "calibrate"
 PERIOD = 1.0846e-9
-CYCLES = 4000
+CYCLES = 6000
 MAX_DRIFT_MV = 2.0
 VDD_FLOOR = 1.0
 MAX_ITERATIONS = 6
@@ -147,8 +147,8 @@ def main():
 
     # find both levels, one search on each core, each run starting near its settled supply
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(solve, "drive1", 0.600, 0.1185, 0.1195, 1.47)
-        lowest = pool.submit(solve, "drive_min", 0.500, 0.0953, 0.0958, 1.21)
+        first = pool.submit(solve, "drive1", 0.600, 0.1131, 0.1134, 1.465)
+        lowest = pool.submit(solve, "drive_min", 0.500, 0.0913, 0.0916, 1.19)
         emf1, swing1, vdd1 = first.result()
         try:
             emf_min, swing_min, vdd_min = lowest.result()

@@ -67,6 +67,12 @@ six crossings on the netlist of 3d555b8, the one behind the rectifier's own budg
 to the rectifier's start conditions was also present, but it gives every bench here the same initial
 conditions as the commit, because all of them start warm.
 
+Note that on this commit the tank was still tuned on the rectifier's schematic. With the extraction, whose
+coupler bottom plates add about 0.4 pF to the coil, it resonated at 877 MHz at tt (signoff sim of tank_tune
+on commit 3d555b8), so the backscatter, notch and critical-coupling figures below were taken on a detuned tank
+and do not describe the tuned design of commit e102d91. The rectifier budget and quiescent figures do not
+depend on the tank. The carrier benches have not been run again at the crossings on the re-tuned tank.
+
 The bound line gives the row of the main configuration that judges each figure.
 
 | Crossing | Budget VDD at 0.50 V (V) | Budget drift (mV) | Backscatter depth (%) | Quiescent current (uA) | Notch pulses | Notch width (us) | VDD drift before the notch (mV) | Envelope to average before the notch (mV) |
