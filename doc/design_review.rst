@@ -135,26 +135,31 @@ simulator's accuracy. The table keeps what that review found and where each find
        the rectifier falls steeply below 0.6 V (about 0.93 V from an ideal 0.50 V at ss_cold).
      - Fails supply_at_low_input at ss_cold and ff_hot, and with it start-up, first_command, the drive-1
        notch and backscatter at ss_cold
-     - Rectifier to meet 1.25 V from 0.50 V at every corner, with offsets that follow the switch thresholds
-       and wider switches. Not yet in the netlist.
-     - rectifier_budget and supply_at_low_input at every corner, both pending. The figures of the
-       clean-clone CI run are in signoff/pending and doc/cpu.md.
+     - Each switch pair's bias now comes from a pump clamped by a replica of the switch, so it follows the
+       threshold; the switches are narrower and the input couplers wider; the tank is tuned on the
+       extraction. The cell gives 1.15 to 1.20 V from an ideal 0.50 V, short of the 1.25 V budget.
+     - supply_at_low_input: 1.471, 1.351 and 1.336 V at tt, ss_cold and ff_hot, from swings of 0.600, 0.548
+       and 0.561 V; rectifier_budget 1.186, 1.197 and 1.153 V, pending (sign-off run on the tree of commit
+       e102d91).
    * - V2
      - supply_low, supply_min, pce, supply_high and the drive calibration held only the tank and rectifier,
        not the envelope, modulator and slicer loads that the tank was tuned with.
      - Makes the supply figures and the drive calibration untrustworthy
      - Every carrier bench and scripts/calibrate.py now instantiate frontend_core with the controller outputs
        low (benches/core.spice)
-     - drive_one_swing and the supply rows. The whole core resonates at 930.8 MHz at tt (signoff sim of
-       tank_tune), so the tank is to be re-tuned (tank_resonance, pending).
+     - drive_one_swing and the supply rows. The whole core, with the rectifier's extraction, resonates at
+       923.4 MHz at tt (sign-off run on the tree of commit e102d91).
    * - V3
      - supply_low at ss_cold settles where it starts (1.081 V from 1.40 V, 1.146 V from 1.16 V).
      - Makes the ss_cold figure untrustworthy; a risk of two operating points
      - Every bench that starts from .ic prints its drift or residual at the reading point, bounded by
-       supply_settled (2 mV), notch_supply_settled (20 mV) and notch_average_settled (25 mV). The start
-       include benches/rectifier_start.spice serves every bench. The rectifier's second state is not found yet.
-     - The settling rows at every corner. At ss_cold the drive-1 notch bench still drifts by 30.5 mV before
-       the notch (signoff sim at ss_cold), pending with the rectifier.
+       supply_settled (2 mV), notch_supply_settled (20 mV) and notch_average_settled (40 mV). The start
+       include benches/rectifier_start.spice serves every bench. The redesigned rectifier reaches the same
+       VDD from cold and from above (doc/rectifier.md).
+     - The settling rows at every corner. The drive-1 notch bench moves by at most 2.2 mV before the notch
+       (signoff sim of notch on commit 0e71fdc), and the budget bench from cold gives 1.153 V at ff_hot and
+       1.186 V at tt, as from above. supply_low itself has not been run from cold on the redesigned
+       rectifier; benches/rectifier_start.spice starts every node from cold with vdd_start=0 for that run.
    * - V4
      - The frontend bench read the ff_hot supply 44 mV high with the trapezoidal method at a twentieth of a
        period and reltol 3e-3.

@@ -9,7 +9,7 @@ wafer sort, a serial test-mode controller routes VDD/4 or the modulator gate to 
 
 Every block is hand-written SPICE on the sky130A kit, the controller is SystemVerilog synthesised to
 sky130_fd_sc_hd, and the measurements are Python. The rectifier and the limiter are drawn by a klayout.db
-script (layout/core.py), and the front end simulates the limiter from its extracted layout.
+script (layout/core.py), and the front end simulates both from their extracted layouts.
 
 ## Block diagram
 
@@ -32,38 +32,41 @@ script (layout/core.py), and the front end simulates the limiter from its extrac
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit cf8d984, with the notch rows and the
-limiter clamp from `signoff sim` of their benches on the commit that gave the notch its present start. Every row is judged
-on the schematic with estimated wire loads, except that the limiter is simulated from its extracted layout,
-so nothing here is signed off yet. signoff/pending lists what is open, with reasons.
+The figures below come from the sign-off run of the main configuration on the tree of commit e102d91, with
+the notch rows from `signoff sim` of the notch bench on commit 0e71fdc, whose envelope start they need. The
+limiter and the rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers
+merged), the other blocks from their schematics. Nothing here is signed off yet: signoff/pending lists what
+is open, with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.389 V | 1.010 V (open) | 1.223 V |
-| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.598 V | | |
-| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.683 V | 1.760 V | 1.567 V |
-| Start-up from cold, whole circuit | at most 30 us | 10.15 us | never reaches 1.2 V (open) | 10.19 us |
-| First command, whole circuit | 1 pulse | 1 | 0 (open) | 1 |
-| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.191 us | no pulse (open) | 3.209 us |
-| Backscatter depth | at least 30% | 50.8% | 27.2% (open) | 47.7% |
-| Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 0 (open) and 1 | 1 and 1 |
-| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.144 and 2.908 us | none and 2.836 us | 3.201 and 2.954 us |
-| Test pin against VDD/4, worst of 30 samples | at most 1% | within 0.19% at every corner | | |
-| Quiescent current at 1.5 V | at most 3 uA | 1.143 uA | | |
-| Limiter phase margin, worst of 10 uA, 300 uA and 3 mA | at least 45 degrees | | 48.2 (worst corner) | |
-| Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 81.6 mV over the three corners | | |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.471 V | 1.351 V | 1.336 V |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.600 V | | |
+| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.689 V | 1.763 V | 1.576 V |
+| Start-up from cold, whole circuit | at most 30 us | 6.82 us | 14.88 us | 6.64 us |
+| First command, whole circuit | 1 pulse | 1 | 1 | 1 |
+| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.142 us | 3.087 us | 3.167 us |
+| Backscatter depth | at least 30% | 63.2% | 58.6% | 52.9% |
+| Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 1 and 1 | 1 and 1 |
+| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | within 2.97 to 3.40 us at every corner and drive | | |
+| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.218% | 0.230% | 0.220% |
+| Quiescent current at 1.5 V | at most 3 uA | 1.154 uA | | |
+| Limiter phase margin, worst of 10 uA, 300 uA and 3 mA | at least 45 degrees | 51.7 | 48.2 | 56.8 |
+| Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 71.2 mV | 26.9 to 73.3 mV | 36.9 to 81.6 mV |
 | Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
-| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 932.4 MHz (open) | | |
-| Conversion efficiency (stretch) | at least 35% | 65.4% | | |
-| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.037 V | | |
+| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 923.4 MHz | | |
+| Rectifier alone from an ideal 0.50 V swing (project row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
+| Conversion efficiency (stretch) | at least 35% | 64.9% | | |
+| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.202 V | | |
 
-The slow capacitor corner is short of supply. The cap-high tank detunes to a 0.532 V swing at the fixed
-drive-1 source, and the rectifier falls steeply below 0.6 V, so start-up, the first command, the drive-1
-notch and backscatter fail at ss_cold with it. The drawn limiter passes DRC, LVS and its clamp row in its own
-configuration. The drawn rectifier passes DRC, but its schematic still carries wire estimates and junction
-diodes that LVS refuses, and its extraction is weaker than the schematic (signoff/pending, extraction).
-doc/failures.md records the design failures met on the way, doc/design_review.rst the review, doc/cpu.md
-the integration checks and CI times, and doc/crossings.md the crossings.
+Every row of the specification that the transistor-level benches judge is met at every corner. The
+rectifier biases each switch pair from a small pump on the coil, clamped at the switch's own threshold by a
+replica (doc/rectifier.md). It still misses the architecture's 1.25 V budget from an ideal 0.50 V swing, but
+the tank delivers 0.548 V at ss_cold and 0.561 V at ff_hot at drive 1, which leaves the supply 0.15 V above
+its limit. The drawn rectifier and limiter pass DRC, LVS and their layout faults in their own
+configurations. doc/failures.md records the design failures met on the way, doc/design_review.rst the
+review, doc/cpu.md the integration checks and CI times, doc/crossings.md the crossings, and doc/rectifier.md
+the rectifier's output against swing.
 
 ## Getting started
 
@@ -76,7 +79,8 @@ make test       # runs the measurement tests, then the whole sign-off, then prin
 ```
 
 `make calibrate` finds the two drive levels again after a change to the rectifier or the tank and
-rewrites benches/drive.spice. `make layout` draws the rectifier and the limiter into build/gds, and
+rewrites benches/drive.spice. `make build` also extracts the drawn rectifier with Magic and merges its
+parallel fingers into build/merged/rectifier.spice, the netlist that the benches simulate. `make layout` draws the rectifier and the limiter into build/gds, and
 `make pictures` redraws doc/layout_rectifier.png and doc/layout_limiter.png from them. Two records run
 outside CI: `make crossings` runs the blocks' benches at the crossings of the specification's ranges
 (doc/crossings.md), and `make pie_stream` runs six PIE symbols at drive 1 and ss_cold from cold.

@@ -32,6 +32,31 @@ already within a tenth of the margin and the bench runs at a fortieth. These run
 of the present rectifier before the limiter was drawn. They were not repeated with the extracted limiter, which
 only the supply_high peak and the notch rows at drive 4 depend on.
 
+## Checks on the redesigned rectifier
+
+The rectifier with replica-clamped bias pumps, simulated from its extraction, changed the settling, so the
+carrier benches were checked again at tt by halving the step, each a scratch copy of the bench with only its
+step changed, run by `signoff sim` on the tree of commit e102d91 against the sign-off run of the same tree.
+
+| Bench | Setting | Figure | At the setting | Halved step | Change | Tenth of margin |
+|---|---|---|---|---|---|---|
+| frontend | trapezoidal, T/20 | startup_us | 6.82 | 6.70 | 0.12 us | 2.3 us |
+| frontend | trapezoidal, T/20 | width_us | 3.1415 | 3.161 | 20 ns | 61 ns |
+| notch, drive 1 | trapezoidal, T/20 | width_us | 3.0877 | 3.100 | 12 ns | 66 ns |
+| backscatter | trapezoidal, T/40 | depth_pct | 63.21 | 64.80 | 1.59 points | 3.3 points |
+
+The notch bench then moved its notch from 6 us to 10 us, which leaves its step unchanged. VDD itself is
+less robust than these figures: before the notch at tt the trapezoidal method read 1.251 V at T/20 and
+1.292 V at T/40 on a tank still tuned on the schematic (scratch copies of the notch deck), so the notch,
+backscatter and frontend benches are not used for supply figures. supply_low was shortened from 23,000 to
+12,000 cycles after the sign-off run: the shorter run reads 1.3524 V at ss_cold and 1.3362 V at ff_hot
+against 1.3511 V and 1.3357 V, with at most 0.7 mV of drift over its last 1000 cycles (scratch copies of the
+bench). Its gear step was not halved again on the redesigned rectifier.
+
+The sign-off run of the main configuration on the tree of commit e102d91, beside the scratch runs above on
+the same eight cores, took 51.7 minutes of wall time and 288 CPU-minutes, with supply_low and supply_min at
+23,000 cycles.
+
 ## CI time
 
 The clean-clone run of `.ci/run` on commit 0cf21dc, on the eight-core machine, passed (SIGNOFF OPEN for the

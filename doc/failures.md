@@ -153,7 +153,9 @@ above 0.50 V at both capacitor corners.
 
 **The six-symbol stream was lost at ss_cold.** From cold at drive 1 and ss_cold, VDD peaked at 1.032 V at
 29.85 us and fell to 0.598 V during the stream, so no symbol was decoded (make pie_stream on commit b780e4f).
-This is the rectifier's shortfall at the slow capacitor corner, and the run waits for the stronger rectifier.
+This was the rectifier's shortfall at the slow capacitor corner. With the redesigned rectifier and the tank
+tuned on its extraction, the same run decodes all six symbols (0 1 0 1 1 0, value 22) and VDD stays above
+0.993 V (signoff sim of pie_stream at ss_cold on the tree of commit 0e71fdc).
 
 ## Reservoir
 
