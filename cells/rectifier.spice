@@ -18,11 +18,13 @@
 *
 * Sizes are set by the 0.50 V swing that the capacitor corners leave: at that swing the loss is the
 * share of the coil's swing lost on the input nodes' own capacitance, so the switches are kept small and
-* the input couplers large (a 0.50 V scan, scratch runs of the rectifier alone at 40 uA: switches of
-* twice the width lose 0.06 V, couplers of 4.4 pF instead of 7.2 pF lose 0.03 V).
+* the input couplers large. In scratch runs of the rectifier alone at 40 uA, 0.50 V and ss_cold, halving
+* the switches from 100/300 um moved VDD by 4 mV, doubling them to 200/600 um lost 58 mV, and couplers of
+* 7.2 pF instead of 4.4 pF gained 17 mV.
 
 * cell 1, vss to mid1, NMOS in the substrate
-* NMOS gate couplers, 2.1 pF against about 0.1 pF of gate, so 95% of the swing reaches the gate
+* NMOS gate couplers, 2.1 pF against about 0.1 pF of gate; 94% of the coil's swing reached the gates
+* of twice these switches (scratch run at ss_cold)
 xcnp1 gn_p1 coil_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcnn1 gn_n1 coil_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * PMOS gate couplers, 5.5 pF against about 0.3 pF of gate
@@ -33,11 +35,11 @@ xrnp1 gn_p1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrnn1 gn_n1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrpp1 gp_p1 bp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrpn1 gp_n1 bp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-* input couplers, 7.2 pF, so that the switches' 0.3 pF of drain and wiring take 4% of the swing
+* input couplers, 7.2 pF against the switches' drains and wiring
 xcp1 in_p1 coil_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xcn1 in_n1 coil_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-* NMOS 50/0.15 in 20 fingers of 2.5 um: 0.45 kOhm of source resistance for the cell at 40 uA; wider
-* adds drain capacitance that costs more than it gains at 0.50 V
+* NMOS 50/0.15 in 20 fingers of 2.5 um; wider adds drain capacitance that costs more than it gains at
+* 0.50 V, where a stack with twice these switches lost only 46 mV from 5 to 40 uA (scratch runs at ss_cold)
 xmnp1 in_p1 gn_n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=20 ad=7.25 as=8.15 pd=5.8 ps=19
 xmnn1 in_n1 gn_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=20 ad=7.25 as=8.15 pd=5.8 ps=19
 * PMOS 150/0.15 in 60 fingers, three times the NMOS for the holes' lower mobility
@@ -82,9 +84,9 @@ xcs3 vdd mid2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * bias pumps
 * Five-diode Dickson pumps of native devices, whose threshold near zero rectifies the 0.25 V
-* single-ended swing; unloaded they would reach about 1 V from the source at ss_cold. 32 fF pump
-* capacitors give about 0.15 MOhm of output resistance, so the replica takes a few uA and pins the
-* bias at its threshold. The natives' bulk is the substrate, so the upper cells' pumps lose some of
+* single-ended swing. 32 fF pump capacitors give about 0.15 MOhm of output resistance, so the replica
+* takes a few uA and pins the bias near its threshold. At ss_cold and a 0.50 V swing the cell-1 biases
+* reach 0.58 V (NMOS) and 0.74 V (PMOS) (scratch run of the rectifier alone). The natives' bulk is the substrate, so the upper cells' pumps lose some of
 * that headroom to body effect, which four stages cover.
 
 * NMOS bias of cell 1, vss upwards

@@ -119,10 +119,10 @@ def reduce_capacitors(lines, moved):
             continue
         _, a, b, value = match.groups()
         shares = [(a, b, float(value))]
-        for net in (a, b):
-            if net in moved:
-                other = b if net == a else a
-                shares = [(end, other, share / 2) for end in moved[net] for (_, _, share) in shares]
+        if a in moved:
+            shares = [(end, q, share / 2) for (_, q, share) in shares for end in moved[a]]
+        if b in moved:
+            shares = [(p, end, share / 2) for (p, _, share) in shares for end in moved[b]]
         for p, q, share in shares:
             if p != q:
                 key = tuple(sorted((p, q)))

@@ -32,15 +32,14 @@ script (layout/core.py), and the front end simulates both from their extracted l
 
 ## Results
 
-The figures below come from the sign-off run of the main configuration on the tree of commit e102d91, with
-the notch rows from `signoff sim` of the notch bench on commit 0e71fdc, whose envelope start they need. The
-limiter and the rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers
-merged), the other blocks from their schematics. Nothing here is signed off yet: signoff/pending lists what
-is open, with reasons.
+The figures below come from the clean-clone run of `.ci/run` on commit 0e71fdc. The limiter and the
+rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers merged), the
+other blocks from their schematics. Nothing here is signed off yet: signoff/pending lists what is open,
+with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.471 V | 1.351 V | 1.336 V |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.470 V | 1.352 V | 1.336 V |
 | Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.600 V | | |
 | Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.689 V | 1.763 V | 1.576 V |
 | Start-up from cold, whole circuit | at most 30 us | 6.82 us | 14.88 us | 6.64 us |
@@ -57,7 +56,7 @@ is open, with reasons.
 | Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 923.4 MHz | | |
 | Rectifier alone from an ideal 0.50 V swing (project row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
 | Conversion efficiency (stretch) | at least 35% | 64.9% | | |
-| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.202 V | | |
+| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.198 V (open) | | |
 
 Every row of the specification that the transistor-level benches judge is met at every corner. The
 rectifier biases each switch pair from a small pump on the coil, clamped at the switch's own threshold by a

@@ -59,6 +59,16 @@ the same eight cores, took 51.7 minutes of wall time and 288 CPU-minutes, with s
 
 ## CI time
 
+The clean-clone run of `.ci/run` on commit 0e71fdc, on the eight-core machine, passed (SIGNOFF OPEN for the
+front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 2173 s of wall time
+(36 minutes) and 16,494 s of user plus 113 s of system CPU time (277 CPU-minutes). The rectifier's extraction
+runs with its fingers merged, but every carrier bench now simulates the extracted core. On the budget bench at
+tt the merged netlist, before its resistor pieces were joined and small couplings dropped, took 264 s of CPU
+against 155 s for the schematic, and that reduction took about a fifth off again (scratch timings). Both the 30-minute aim and the 150 CPU-minutes are missed, so ci_duration stays on
+the pending list.
+
+Earlier runs, with the previous rectifier:
+
 The clean-clone run of `.ci/run` on commit 0cf21dc, on the eight-core machine, passed (SIGNOFF OPEN for the
 front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter, every failure on the pending list).
 `make test` took 1619 s of wall time (27 minutes) and 12,030 s of user plus 125 s of system CPU time

@@ -151,6 +151,19 @@ The cell now uses the third attempt with 7.2 pF couplers and 32 fF pump capacito
 stays pending. The supply row depends on the swing that the tank actually delivers at drive 1, which is
 above 0.50 V at both capacitor corners.
 
+**The tank detuned to 877 MHz on the extracted rectifier.** The tank was tuned at 922 MHz with the
+rectifier's schematic. Simulated from the extraction, the couplers' bottom plates on the coil and the extra
+coupling that Magic's netlist holds across every MIM plate (about 0.086 fF/um2) add about 0.42 pF, and the whole core resonated at 877 MHz at
+tt (signoff sim of tank_tune on commit 3d555b8). A notch at tt then read VDD 1.25 V before the notch. The
+carrier benches at the crossings ran on that tank. The tank halves are now 26.6 um, which gives 923.4 MHz on
+the extraction (clean-clone CI run of commit 0e71fdc), and the calibration simulates the extraction too.
+
+**The reduced extraction moved coupling between two joined resistor nets to the wrong net.** When a capacitor
+joined the inner nets of two resistor chains, scripts/merge_fingers.py moved its first end to the chain's ends
+and then paired the second with the first end's old name. No net was left floating, but about 7 fF of
+coupling on the bias nodes was counted as under 0.5 fF and dropped. Both ends are now moved in turn, and 38.3
+instead of 45.8 fF are dropped.
+
 **The six-symbol stream was lost at ss_cold.** From cold at drive 1 and ss_cold, VDD peaked at 1.032 V at
 29.85 us and fell to 0.598 V during the stream, so no symbol was decoded (make pie_stream on commit b780e4f).
 This was the rectifier's shortfall at the slow capacitor corner. With the redesigned rectifier and the tank
@@ -285,6 +298,21 @@ because their benches do not use {vdd}. Each now states that VDD is harvested or
 small at the deep n-well junction of cell 3 (clean-clone CI run of commit cf8d984), and at ff_hot its
 3000-cycle run was still moving by 30.6 mV. The bench is open with the rectifier.
 
+**The drive-1 notch gave no pulse at ss_cold with the redesigned rectifier.** The envelope settles at 0.34 V
+there against 0.47 V at tt, so a start of 0.40 V left the slicer's average above the envelope and
+demod_out low until the notch (signoff sim of notch at ss_cold, drive 1, tree of commit e102d91). The
+envelope and its average now start at 0.33 V, below their settled value at every corner, and the notch
+comes 10 us in, so that the average at tt has time to rise (18.6 mV left, against 40 mV).
+
+**The calibration did not converge in 4000 cycles.** After the tank was tuned on the extraction, each run
+still moved by 2 to 7 mV over its last 1000 cycles, the secant search chased that noise, and six runs ended
+without a level. Runs now take 6000 cycles and start near the previous levels.
+
+**supply_low ran into the 30-minute limit.** With 23,000 cycles on the extraction and a loaded machine, the
+three supply_low runs were stopped by signoff's default limit before printing a figure. The supply benches
+now take 12,000 cycles, which move VDD by under 1.5 mV (scratch copies at ss_cold and ff_hot), and have
+60 minutes.
+
 ## Layout
 
 **Contacts off their local interconnect.** Float rounding placed contact arrays 5 nm off their li pads, and
@@ -321,3 +349,8 @@ their contacts enough in one direction (met1.5, met2.5). They were lengthened.
 
 **Long pump tracks.** With the pump capacitors placed outermost, each pump node carried 45 fF of wiring over
 about 150 um of track. Placed innermost, it carries 18 to 21 fF.
+
+**The extraction step read back the project's own netlist.** With `extracted` set for the rectifier,
+`signoff extract` of that configuration writes the configured netlist instead of Magic's, so a second
+`make build` merged an already merged netlist. The Makefile extracts from layout/extract.toml, which sets no
+netlist of its own.

@@ -12,14 +12,15 @@ every pair rests on its own source.
 
 | Device | Size | Reason |
 |---|---|---|
-| NMOS switches | nfet_01v8_lvt 50/0.15, 20 fingers | wider switches add more drain capacitance than they save in drop at 0.50 V |
+| NMOS switches | nfet_01v8_lvt 50/0.15, 20 fingers | 100/300 um gave 4 mV less and 200/600 um 58 mV less at 0.50 V |
 | PMOS switches | pfet_01v8 150/0.15, 60 fingers | three times the NMOS for the holes' mobility |
-| Input couplers | 60 x 60 um MIM, 7.2 pF | the input nodes keep 96% of the coil's swing |
-| Gate couplers | 32 x 32 and 52 x 52 um MIM | 95% of the swing reaches the gates |
-| Bias pumps | five nfet_03v3_nvt 2/0.9 diodes, four 32 fF MIM | about 1 V unloaded at ss_cold, a few uA into the replica |
+| Input couplers | 60 x 60 um MIM, 7.2 pF | 17 mV more VDD at 0.50 V than 4.4 pF |
+| Gate couplers | 32 x 32 and 52 x 52 um MIM | 94% of the coil's swing reached the gates of twice these switches |
+| Bias pumps | five nfet_03v3_nvt 2/0.9 diodes, four 32 fF MIM | cell-1 biases of 0.58 V (NMOS) and 0.74 V (PMOS) at ss_cold and 0.50 V |
 | Replicas | one switch finger, 2.5/0.15, diode-connected | the bias follows the switch's threshold |
 | Stage capacitors | 50 x 50 um MIM, 5.1 pF | ripple of each cell |
 
+The figures in the device table come from scratch runs of the rectifier alone at 40 uA, 0.50 V and ss_cold.
 The well junctions of the two upper cells (each NMOS p-well on its deep n-well, and the deep n-well on the
 substrate) are in rectifier_wells beside the rectifier, because Magic extracts no well junction.
 
@@ -27,7 +28,7 @@ substrate) are in rectifier_wells beside the rectifier, because Magic extracts n
 
 The budget bench drives the rectifier alone from an ideal differential source (2.5 Ohm a side) with the
 40 uA load and a 5 pF reservoir, and reads VDD over the last 100 of 6000 cycles. The table gives VDD on the
-drawn rectifier's extraction (Magic's netlist with its parallel fingers merged), from `signoff sim` of
+drawn rectifier's extraction (Magic's netlist with its parallel fingers merged, before its resistor pieces were joined), from `signoff sim` of
 rectifier_budget with `--at swing=...` at each corner on the tree of commit 67bea31. Every run
 moved by less than 1.9 mV over its last 1000 cycles.
 
@@ -46,6 +47,11 @@ the swing taken by the input nodes' own capacitance and the conduction of both s
 crossing, where a gate swing of 0.23 V cannot hold one switch fully off while the other is on. The attempts
 are in doc/failures.md. On the schematic the same bench gives 1.203, 1.220 and 1.170 V at tt, ss_cold and
 ff_hot.
+
+From the warm start VDD first falls to 0.44 V within 0.2 us, while the source ramps up over 20 cycles and the
+5 pF stand-in carries the load, and it is back at 1.17 V by 1 us (waveform of a scratch copy of the ss_cold
+run of the clean-clone CI run of commit 0e71fdc, which reads 1.197 V at the end). The figure is therefore
+read well after the start has been forgotten.
 
 ## One operating point
 
