@@ -21,6 +21,9 @@ rmod mod_drv mod_in 50
 * settled value at every corner, because an average started above the envelope by more than the slicer's
 * offset holds demod_out low until the notch. The bench prints what is left of the difference before the
 * notch. A residual of 40 mV moves each pulse edge by about 40 ns, since the envelope falls at about 1 V/us.
+* The envelope's input couplers start uncharged, and at sf_cold they pull env_det 0.11 V down for about
+* 2.5 us, which holds demod_out low (crossing run). The bench's post script therefore counts pulses from
+* 6 us on, 4 us before the notch; the whole-circuit run from cold counts from its start.
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options reltol=1e-3 klu bypass=1 num_threads=1

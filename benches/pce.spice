@@ -21,11 +21,12 @@ vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
 .include benches/rectifier_start.spice
-.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.options method=trap reltol=1e-3 klu bypass=1 num_threads=1
 .save v(coil_p) v(coil_n) i(vrectp) i(vrectn) v(vdd) i(vload)
 
 * write only the last 100 cycles
-.tran {period/64} {5000*period} {4900*period} {period/64}
+.param steps=40
+.tran {period/steps} {5000*period} {4900*period} {period/steps}
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-* settled supply at a fixed drive level
+* settled supply at a fixed drive level, read over the last 100 of the including deck's cycles
 .include benches/core.spice
 
 * reader envelope, 20 cycle ramp to the level
@@ -11,17 +11,18 @@ vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
 .include benches/rectifier_start.spice
-.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.options method=trap reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n)
 
-* Gear needs a 64th of a period, because coarser steps damp the tank numerically and read VDD low.
-.tran {period/64} {12000*period} 0 {period/64}
+* The trapezoidal method does not damp the tank, but it lowers its resonance by about (2 pi/steps)^2/12,
+* where the including deck sets the steps per period (doc/cpu.md gives the halved-step checks).
+.tran {period/steps} {cycles*period} 0 {period/steps}
 
 .control
 run
 let vd = v(coil_p)-v(coil_n)
 let period = 1/922e6
-let t2 = 12000*period
+let t2 = time[length(time)-1]
 let t1 = t2 - 100*period
 let t0 = t1 - 1000*period
 let t0b = t0 + 100*period

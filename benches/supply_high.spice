@@ -13,11 +13,12 @@ iload vdd 0 5u
 vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
-.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.options method=trap reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd)
 
 * 9220 cycles, 10 us, cover the charge and several time constants of the limiter's sense node
-.tran {period/64} {9220*period} 0 {period/64} uic
+.param steps=40
+.tran {period/steps} {9220*period} 0 {period/steps} uic
 
 .control
 run

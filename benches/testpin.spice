@@ -22,12 +22,17 @@ xload demod_out 0 0 vlogic vlogic load_y sky130_fd_sc_hd__inv_1
 * shift code 010 MSB first at 1 MHz, data changing on the falling clock edge
 * Every nanosecond of each 10 ns clock edge is a breakpoint, and two more follow it.
 * With 5 ns steps across an edge the flip-flops missed or took clock edges, differently at each corner.
+* The three cycles are three sources that end after their cycle, so that no edge breakpoints follow them.
 ven en_drv 0 pwl(0 0 10u 0 10.01u {vdd} 10.02u {vdd})
 ren en_drv test_en 50
-vcycle cycle 0 pwl(0 0 1n {0.1*vdd} 2n {0.2*vdd} 3n {0.3*vdd} 4n {0.4*vdd} 5n {0.5*vdd} 6n {0.6*vdd} 7n {0.7*vdd} 8n {0.8*vdd} 9n {0.9*vdd} 10n {vdd} 11n {vdd} 20n {vdd} 500n {vdd}
-+ 501n {0.9*vdd} 502n {0.8*vdd} 503n {0.7*vdd} 504n {0.6*vdd} 505n {0.5*vdd} 506n {0.4*vdd} 507n {0.3*vdd} 508n {0.2*vdd} 509n {0.1*vdd} 510n 0 511n 0 520n 0 1u 0) r=0 td=12u
-* three cycles of the clock
-bclk clk_drv 0 v = time < 15u ? v(cycle) : 0
+.subckt clock_cycle out ref td=0
+vcycle out ref pwl(0 0 1n {0.1*vdd} 2n {0.2*vdd} 3n {0.3*vdd} 4n {0.4*vdd} 5n {0.5*vdd} 6n {0.6*vdd} 7n {0.7*vdd} 8n {0.8*vdd} 9n {0.9*vdd} 10n {vdd} 11n {vdd} 20n {vdd} 500n {vdd}
++ 501n {0.9*vdd} 502n {0.8*vdd} 503n {0.7*vdd} 504n {0.6*vdd} 505n {0.5*vdd} 506n {0.4*vdd} 507n {0.3*vdd} 508n {0.2*vdd} 509n {0.1*vdd} 510n 0 511n 0 520n 0) td={td}
+.ends
+xcycle1 cycle1 0 clock_cycle td=12u
+xcycle2 cycle2 0 clock_cycle td=13u
+xcycle3 cycle3 0 clock_cycle td=14u
+bclk clk_drv 0 v = v(cycle1) + v(cycle2) + v(cycle3)
 rclk clk_drv test_clk 50
 vdat dat_drv 0 pwl(0 0 12.5u 0 12.51u {vdd} 13.5u {vdd} 13.51u 0)
 rdat dat_drv test_data 50

@@ -1,6 +1,7 @@
 """Demodulated pulses of one reader notch.
 
-A pulse is a fall of demod_out followed by a rise, both after VDD first reaches 1.2 V. Both
+A pulse is a fall of demod_out followed by a rise, both after VDD first reaches 1.2 V and after the
+time given by --count-from-us, which a bench started from initial conditions sets. Both
 thresholds sit at half of the VDD just before the notch. demod_out must be above 0.8 VDD for the
 2 us before the notch and for the last 2 us of the run, or no pulse is counted, so that a receiver
 stuck low never passes.
@@ -45,8 +46,12 @@ def guard_high(time, demod, vdd, start, stop):
     return bool(np.all(demod[window] > HIGH_SHARE * vdd[window]))
 
 
-def measure(time, vdd, demod, envelope):
-    """Pulse count, the width farthest from the notch's own, and context figures."""
+def measure(time, vdd, demod, envelope, count_from=0.0):
+    """Pulse count, the width farthest from the notch's own, and context figures.
+
+    Pulses are counted from count_from (s) on, so that a bench started from initial conditions can leave
+    out the time in which it forgets them; a whole run from cold counts from its start.
+    """
     notch_start, notch_width = notch_edges(time, envelope)
     result = {"notch_width_us": notch_width * 1e6}
 
@@ -60,7 +65,8 @@ def measure(time, vdd, demod, envelope):
     after = time >= notch_start
     result["vdd_notch_min_v"] = float(vdd[after].min())
 
-    if time[-1] - time[0] < 2 * GUARD or notch_start - GUARD < t_up:
+    t_count = max(t_up, count_from)
+    if time[-1] - time[0] < 2 * GUARD or notch_start - GUARD < t_count:
         result["pulses"] = 0
         return result
     if not guard_high(time, demod, vdd, notch_start - GUARD, notch_start):
@@ -71,7 +77,7 @@ def measure(time, vdd, demod, envelope):
         return result
 
     level = 0.5 * float(np.interp(notch_start, time, vdd))
-    live = time >= t_up
+    live = time >= t_count
     falls = crossings(time[live], demod[live], level, -1)
     rises = crossings(time[live], demod[live], level, +1)
 
@@ -90,8 +96,10 @@ def measure(time, vdd, demod, envelope):
 def main(argv=None):
     return figures_main("pulses", "Count and time the demodulated pulses of a notch.",
                         ["v(vdd)", "v(demod_out)", "v(env)"],
-                        lambda wave: measure(wave["time"], wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"]),
-                        argv)
+                        lambda wave, count_from_us: measure(wave["time"], wave["v(vdd)"], wave["v(demod_out)"],
+                                                            wave["v(env)"], count_from_us * 1e-6),
+                        argv, [("--count-from-us", {"type": float, "default": 0.0,
+                                                    "help": "count pulses from this time on (us)"})])
 
 
 if __name__ == "__main__":

@@ -68,15 +68,21 @@ def crossings(time, signal, level, direction):
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
-def figures_main(prog, description, columns, measure, argv=None):
-    """Read one wrdata file, measure it and print its figures as name = value, or fail with a reason."""
+def figures_main(prog, description, columns, measure, argv=None, options=()):
+    """Read one wrdata file, measure it and print its figures as name = value, or fail with a reason.
+
+    options are (flag, argparse keywords) pairs; their values reach measure as keyword arguments.
+    """
     parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("waveform", help="wrdata file with " + ", ".join(columns))
-    args = parser.parse_args(argv)
+    for flag, keywords in options:
+        parser.add_argument(flag, **keywords)
+    args = vars(parser.parse_args(argv))
+    path = args.pop("waveform")
 
-    print(f"{prog}: reading {args.waveform}")
+    print(f"{prog}: reading {path}")
     try:
-        result = measure(read_wrdata(args.waveform, columns))
+        result = measure(read_wrdata(path, columns), **args)
     except WaveformError as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1

@@ -35,7 +35,7 @@ vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
 .include {root}/benches/rectifier_start.spice
-.options method=gear reltol=1e-3 klu bypass=1
+.options method=trap reltol=1e-3 klu bypass=1
 .save v(vdd) v(coil_p) v(coil_n)
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
 

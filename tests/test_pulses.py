@@ -60,6 +60,28 @@ def test_low_before_vdd_is_up_is_not_a_pulse():
     assert result["pulses"] == 1
 
 
+def test_pulse_before_the_counting_time_is_left_out_and_counted_without_it():
+    wave = demod_run(falls=(5e-6, 10.3e-6), rises=(6.5e-6, 13.3e-6))
+    args = (wave["time"], wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"])
+    assert pulses.measure(*args)["pulses"] == 2
+    later = pulses.measure(*args, count_from=7e-6)
+    assert later["pulses"] == 1
+    assert later["width_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_counting_time_inside_the_guard_counts_nothing():
+    wave = demod_run()
+    result = pulses.measure(wave["time"], wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"], count_from=9e-6)
+    assert result["pulses"] == 0
+
+
+def test_command_line_takes_the_counting_time(tmp_path, capsys):
+    wave = demod_run(falls=(5e-6, 10.3e-6), rises=(6.5e-6, 13.3e-6))
+    path = write_wrdata(str(tmp_path / "notch.dat"), wave)
+    assert pulses.main([path, "--count-from-us", "7"]) == 0
+    assert "pulses = 1" in capsys.readouterr().out
+
+
 def test_glitch_gives_two_pulses_and_worst_width_in_either_order():
     first = run(falls=(10.3e-6, 12.3e-6), rises=(11.3e-6, 13.3e-6))
     assert first["pulses"] == 2
