@@ -158,8 +158,9 @@ simulator's accuracy. The table keeps what that review found and where each find
        VDD from cold and from above (doc/rectifier.md).
      - The settling rows at every corner. The drive-1 notch bench moves by at most 2.2 mV before the notch
        (signoff sim of notch on commit 0e71fdc), and the budget bench from cold gives 1.153 V at ff_hot and
-       1.186 V at tt, as from above. supply_low itself has not been run from cold on the redesigned
-       rectifier; benches/rectifier_start.spice starts every node from cold with vdd_start=0 for that run.
+       1.186 V at tt, as from above. supply_low on the whole core gives 1.3583 V at ss_cold from cold after
+       72,000 cycles and 1.3585 V from 1.40 V after 36,000, and 1.3350 V at ff_hot from cold against
+       1.336 V from above (doc/rectifier.md, signoff sim on the tree of commit 36c3859).
    * - V4
      - The frontend bench read the ff_hot supply 44 mV high with the trapezoidal method at a twentieth of a
        period and reltol 3e-3.
@@ -173,8 +174,9 @@ simulator's accuracy. The table keeps what that review found and where each find
      - Gear at a thirtieth of a period damps the tank in notch, backscatter and supply_high, and a failure
        note gave the wrong sign.
      - Makes the notch and backscatter figures pessimistic
-     - Supply benches at gear and a 64th, notch at the trapezoidal method and a twentieth, backscatter at the
-       trapezoidal method and a fortieth; the note is corrected
+     - Notch at the trapezoidal method and a twentieth, backscatter at the trapezoidal method and a fortieth;
+       the note is corrected. The supply benches used gear at a 64th until that too proved unconverged on the
+       redesigned core (V7).
      - doc/cpu.md: the drive-1 notch width is 3.1912 us at the trapezoidal twentieth, 3.2037 us at a
        fortieth and 3.1913 us with gear at a 64th; the backscatter depth is 49.45%, 50.84% and 50.41%.
    * - V6
@@ -185,6 +187,24 @@ simulator's accuracy. The table keeps what that review found and where each find
        which releases it. The slicer_offset bench raises the envelope first, and the cell's comment states it.
      - slicer_trip_offset at every corner over 30 samples: 23.5 to 71.2 mV at tt, 26.9 to 73.3 mV at ss_cold
        and 36.9 to 81.6 mV at ff_hot (signoff sim of slicer_offset), against 10 to 95 mV.
+   * - V7
+     - Gear at a 64th of a period, the supply benches' setting, had not converged on the redesigned core:
+       halving its step moved the tt swing by 1.8 mV, and at ff_hot it read VDD about 8 mV above the
+       converged figure (copies of supply_low cut to 3000 cycles).
+     - Makes drive_one_swing unconverged; small against the supply rows' margins
+     - The supply benches and the calibration use the trapezoidal method, at a 64th where the swing is read
+       and at a fortieth elsewhere
+     - doc/cpu.md: halving the step moves the supply_low swing by 0.20 mV against a tenth of margin of
+       0.46 mV, the supply_high peak by 1.6 mV and pce by 0.16 points (signoff sim at tt on the tree of
+       commit 36c3859).
+   * - V8
+     - The notch bench starts the envelope's output from an initial value, but its input couplers start
+       uncharged; at the sf_cold crossing that held demod_out low for 2.4 us, counted as a second pulse.
+     - A false miss of notch_pulses at one crossing; the receiver itself gives one 3.08 us pulse there
+     - The notch bench counts pulses from 6 us, 4 us before the notch; the frontend run from cold counts from
+       its start
+     - notch_pulses at every corner and crossing: one pulse of 3.06 to 3.28 us at the nine crossings
+       (doc/crossings.md).
 
 The review also found that the slicer's comment gave its offset as 25 mV, where it is 48 mV at tt, and that
 the envelope's comment gave its ripple as under 1 mV, where it is 68 mV peak to peak at twice the carrier at

@@ -7,14 +7,52 @@ trtol to 1 and hold the step near a fortieth of a period.
 
 ## Integration settings
 
-The tank must not be damped or detuned by the integrator. Gear damps it at coarse steps, so the supply
-benches use gear at a 64th of a period. The trapezoidal method does not damp, but at a twentieth of a period it
-places the tank's resonance about 0.8% low, which moves the detuned ff_hot tank towards the carrier and reads
-its supply high. The notch, backscatter and frontend benches use the trapezoidal method, where their
-figures do not depend on the last few millivolts of VDD.
+The tank must not be damped or detuned by the integrator. Gear damps it at coarse steps. The trapezoidal
+method does not damp, but it places the tank's resonance low by about (2 pi/N)^2/12 at N steps a period:
+0.8% at a twentieth, 0.2% at a fortieth and 0.08% at a 64th. On the detuned ff_hot tank that moves the
+resonance towards the carrier and reads the supply high.
 
-Each setting was checked once at tt, outside CI, by halving the maximum step. A figure counts as converged
-when the halved step moves it by less than a tenth of its row's margin.
+The supply benches now use the trapezoidal method: supply_low, the drive calibration (scripts/calibrate.py)
+and the critical-coupling record at a 64th of a period, and supply_min, supply_high and pce at a fortieth.
+Until the tree of commit 36c3859 they used gear at a 64th, which was checked on the previous rectifier
+(first table below) but had not converged on the present core. In copies of supply_low cut to 3000 cycles
+(`signoff sim` of scratch decks, the drive of commit 36c3859), halving gear's step from a 64th to a 128th
+moved the swing at tt by 1.8 mV, three times the tenth of the drive-one swing row's margin:
+
+| Corner | Setting | VDD after 3000 cycles (V) | Swing (V) |
+|---|---|---|---|
+| tt | gear, T/64 | 1.4478 | 0.59337 |
+| tt | gear, T/128 | 1.4522 | 0.59518 |
+| tt | trapezoidal, T/32 | 1.4488 | 0.59415 |
+| tt | trapezoidal, T/64 | 1.4513 | 0.59507 |
+| ff_hot | gear, T/64 | 1.3149 | 0.55594 |
+| ff_hot | trapezoidal, T/32 | 1.3161 | 0.55600 |
+| ff_hot | trapezoidal, T/40 | 1.3128 | 0.55519 |
+| ff_hot | trapezoidal, T/64 | 1.3095 | 0.55349 |
+
+The trapezoidal figures at ff_hot fall with the step as the square of the step, as its frequency error
+does, and put the converged VDD near 1.307 V, about 8 mV below gear at a 64th. At tt the trapezoidal method
+at a 64th is within 0.1 mV of gear at a 128th. In the same copies the trapezoidal method at a fortieth
+took 93 s and gear at a 64th 126 s at ff_hot.
+
+Each setting was checked once at tt, outside CI, by halving the maximum step (`--at steps=...` on the
+bench itself). A figure counts as converged when the halved step moves it by less than a tenth of its row's
+margin. The supply runs below were made on the tree of commit 36c3859 with its drive levels.
+
+| Bench | Setting | Figure | At the setting | Halved step | Change | Tenth of margin |
+|---|---|---|---|---|---|---|
+| supply_low | trapezoidal, T/64 | vdd_v | 1.47375 | 1.4736 | 0.15 mV | 27 mV |
+| supply_low | trapezoidal, T/64 | swing_v | 0.60144 | 0.60124 | 0.20 mV | 0.46 mV |
+| supply_low | trapezoidal, T/64 | vdd_drift_mv | 0.266 | 0.328 | 0.06 mV | 0.17 mV |
+| supply_high | trapezoidal, T/40 | vdd_peak_v | 1.6837 | 1.6821 | 1.6 mV | 27 mV |
+| pce | trapezoidal, T/40 | pce_pct | 65.01 | 65.17 | 0.16 points | 3.0 points |
+
+supply_low at a fortieth was also run: 1.4736 V and 0.6007 V, against 1.4744 V and 0.60134 V at an 80th.
+The swing then moved by 0.64 mV, more than the tenth of its margin, so supply_low and the calibration that
+sets its swing use a 64th. The calibration with the trapezoidal method found the same emf1 (0.11310 V, swing
+0.6013 V) and moved emf_min from 0.09121 to 0.09111 V.
+
+Earlier checks, on the previous rectifier, whose supply settings are no longer used:
 
 | Bench | Setting | Figure | At the setting | Halved step | Change | Tenth of margin | Runs |
 |---|---|---|---|---|---|---|---|
@@ -51,11 +89,22 @@ less robust than these figures: before the notch at tt the trapezoidal method re
 backscatter and frontend benches are not used for supply figures. supply_low was shortened from 23,000 to
 12,000 cycles after the sign-off run: the shorter run reads 1.3524 V at ss_cold and 1.3362 V at ff_hot
 against 1.3511 V and 1.3357 V, with at most 0.7 mV of drift over its last 1000 cycles (scratch copies of the
-bench). Its gear step was not halved again on the redesigned rectifier.
+bench). Halving its gear step on 3000-cycle copies later showed that gear at a 64th had not converged on
+this core, and the supply benches moved to the trapezoidal method (above).
 
 The sign-off run of the main configuration on the tree of commit e102d91, beside the scratch runs above on
 the same eight cores, took 51.7 minutes of wall time and 288 CPU-minutes, with supply_low and supply_min at
 23,000 cycles.
+
+## Test-pin bench
+
+The test-pin bench shifts its code with three clock cycles whose edges are ramps with a breakpoint every
+nanosecond. Until commit 36c3859 one repeating source made the cycles, and its breakpoints went on at every
+microsecond to the end of the 64 us run, after the clock had been gated off. A scratch copy of the CI run's
+tt sample 1 took 7728 time points and 24 s; with three sources of one cycle each, which end after their
+cycle, it took 2577 time points and 12 s, with the same test-pin voltage to 1 uV (0.374853 V). The 30
+samples at ss_cold then took 9.0 CPU-minutes (`signoff sim` of the bench), against about 18 in the CI run of
+commit 36c3859.
 
 ## CI time
 

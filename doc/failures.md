@@ -313,6 +313,29 @@ three supply_low runs were stopped by signoff's default limit before printing a 
 now take 12,000 cycles, which move VDD by under 1.5 mV (scratch copies at ss_cold and ff_hot), and have
 60 minutes.
 
+**Gear at a 64th had not converged on the redesigned core.** Its step had been halved on the previous
+rectifier only. On copies of supply_low cut to 3000 cycles, halving gear's step moved the tt swing by 1.8 mV,
+three times the tenth of the drive-one swing row's margin, and at ff_hot gear read VDD about 8 mV above
+the converged trapezoidal figure (doc/cpu.md). The supply benches and the calibration now use the
+trapezoidal method, at a 64th where the swing is read and at a fortieth elsewhere, which converges and
+costs less.
+
+**The 12,000-cycle supply run reads ss_cold about 6 mV low.** At ss_cold the whole core has a slow tail:
+from 1.40 V it read 1.3524 V after 12,000 cycles with 0.7 mV of drift over the last 1000, but 1.3585 V
+after 36,000 cycles, and from cold 1.3583 V after 72,000 cycles (doc/rectifier.md). The settling row bounds
+the drift at 2 mV a thousand cycles, which lets a tail of a few millivolts through. The error is on the safe
+side, since VDD is still rising, and small against the 0.15 V margin; the longer runs cost too much for CI.
+
+**The test-pin clock went on making breakpoints.** Its repeating ramp source kept a breakpoint every
+nanosecond of each edge to the end of the 64 us run, long after the clock was gated off, and tripled the
+run's time points. Three sources of one cycle each now make the clock (doc/cpu.md).
+
+**The notch bench counted its own start as a pulse at sf_cold.** The bench starts the envelope and its
+average from initial values, but the envelope's input couplers start uncharged. At sf_cold they pulled the
+detector's output below the slicer's trip point for the first 2.4 us, which the post script counted as a
+second pulse of 1.83 us (crossing run, doc/crossings.md). The post script now counts pulses from 6 us, 4 us
+before the notch; the whole-circuit run from cold still counts from its start.
+
 ## Layout
 
 **Contacts off their local interconnect.** Float rounding placed contact arrays 5 nm off their li pads, and

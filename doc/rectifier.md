@@ -66,3 +66,25 @@ zero, and with `--at cycles=12000` it runs long enough to settle from there.
 
 Both starts reach the same VDD at tt and ff_hot, and at ss_cold the cold start is still approaching it from
 below (`signoff sim` runs on the tree of commit 67bea31). The stack has no second, lower operating point.
+
+## One operating point on the whole core
+
+supply_low drives the whole core at drive 1 and normally starts at 1.40 V. The table gives its VDD from that
+start and from cold (`--at vdd_start=0`, every node at zero), with longer runs (`--at cycles=...`), at
+ss_cold and ff_hot. The 12,000-cycle figures are those of the clean-clone CI run of commit 36c3859 (gear at a
+64th); the others are `signoff sim` runs of the bench on the tree of 36c3859 with the integration given.
+
+| Corner | Start | Cycles | Integration | VDD (V) | Drift over the last 1000 cycles (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 1.40 V | 12,000 | gear, T/64 | 1.352 | under 0.7 |
+| ss_cold | cold | 36,000 | gear, T/64 | 1.3415 | 0.94, rising |
+| ss_cold | 1.40 V | 36,000 | trapezoidal, T/40 | 1.3585 | 0.01 |
+| ss_cold | cold | 72,000 | trapezoidal, T/40 | 1.3583 | 0.01 |
+| ff_hot | 1.40 V | 12,000 | gear, T/64 | 1.336 | under 0.7 |
+| ff_hot | cold | 36,000 | gear, T/64 | 1.3350 | 0.13 |
+
+From cold and from above the core settles to the same VDD, 0.2 mV apart at ss_cold and 1 mV apart at
+ff_hot, so it has one operating point. At ss_cold it has a slow tail of about 6 mV: the 12,000-cycle run
+reads low while it still rises, and from cold VDD was still 17 mV below the settled figure after 36,000 cycles
+(39 us, with gear) and within 0.2 mV of it after 72,000 (78 us). The two integrations differ by a few
+millivolts here (doc/cpu.md), which does not change the conclusion.
