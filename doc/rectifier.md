@@ -22,7 +22,10 @@ every pair rests on its own source.
 
 The figures in the device table come from scratch runs of the rectifier alone at 40 uA, 0.50 V and ss_cold.
 The well junctions of the two upper cells (each NMOS p-well on its deep n-well, and the deep n-well on the
-substrate) are in rectifier_wells beside the rectifier, because Magic extracts no well junction.
+substrate) and of the first cell's PMOS n-well on the substrate are in rectifier_wells beside the rectifier,
+because Magic extracts no well junction. Adding the first cell's n-well (494 um2 at mid1) left the budget
+bench at ss_cold at 1.1974 V, as without it (`signoff sim` of rectifier_budget in the drawn rectifier's
+configuration, and the clean-clone CI run of commit 0f191b6).
 
 ## Output against swing
 
