@@ -27,7 +27,9 @@ bload vdd 0 i = 40u*(1 - exp(-max(v(vdd), 0)/0.05))
 
 .options method=gear reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n)
-.tran {period/64} {cycles*period} 0 {period/64} uic
+* --at steps=128 gives the halved-step check (doc/cpu.md)
+.param steps=64
+.tran {period/steps} {cycles*period} 0 {period/steps} uic
 
 .control
 run

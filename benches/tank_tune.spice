@@ -15,9 +15,12 @@ vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
 .include benches/rectifier_start.spice
-.options method=gear reltol=1e-3 klu bypass=1 num_threads=1
+.options method=trap reltol=1e-3 klu bypass=1 num_threads=1
 .save v(coil_p) v(coil_n) i(vcoil) v(vdd)
-.tran {period/64} {3000*period} {2900*period} {period/64}
+* The resonance is read from the phase of the coil's current, which the integrator shifts: gear at a 64th
+* read it 1.1 MHz low. The trapezoidal method at a 128th moves by 0.01 MHz when halved (doc/cpu.md).
+.param steps=128
+.tran {period/steps} {3000*period} {2900*period} {period/steps}
 
 .control
 run

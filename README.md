@@ -32,40 +32,45 @@ script (layout/core.py), and the front end simulates both from their extracted l
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 0e71fdc. The limiter and the
+The figures below come from the clean-clone run of `.ci/run` on commit 1ccd923. The limiter and the
 rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers merged), the
 other blocks from their schematics. Nothing here is signed off yet: signoff/pending lists what is open,
 with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.470 V | 1.352 V | 1.336 V |
-| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.600 V | | |
-| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.689 V | 1.763 V | 1.576 V |
-| Start-up from cold, whole circuit | at most 30 us | 6.82 us | 14.88 us | 6.64 us |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.474 V | 1.367 V | 1.328 V |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.601 V | | |
+| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.684 V | 1.760 V | 1.568 V |
+| Start-up from cold, whole circuit | at most 30 us | 6.83 us | 14.91 us | 6.64 us |
 | First command, whole circuit | 1 pulse | 1 | 1 | 1 |
-| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.142 us | 3.087 us | 3.167 us |
-| Backscatter depth | at least 30% | 63.2% | 58.6% | 52.9% |
+| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.141 us | 3.087 us | 3.155 us |
+| Backscatter depth | at least 30% | 63.2% | 58.5% | 52.9% |
 | Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 1 and 1 | 1 and 1 |
-| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | within 2.97 to 3.40 us at every corner and drive | | |
-| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.218% | 0.230% | 0.220% |
+| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.097 and 2.991 us | 3.404 and 2.975 us | 3.141 and 2.984 us |
+| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.171% | 0.183% | 0.173% |
 | Quiescent current at 1.5 V | at most 3 uA | 1.154 uA | | |
 | Limiter phase margin, worst of 10 uA, 300 uA and 3 mA | at least 45 degrees | 51.7 | 48.2 | 56.8 |
 | Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 71.2 mV | 26.9 to 73.3 mV | 36.9 to 81.6 mV |
 | Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
-| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 923.4 MHz | | |
-| Rectifier alone from an ideal 0.50 V swing (project row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
-| Conversion efficiency (stretch) | at least 35% | 64.9% | | |
-| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.198 V (open) | | |
+| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 924.4 MHz (1) | | |
+| Drawn rectifier alone from an ideal 0.50 V swing (its configuration's row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
+| Conversion efficiency (stretch) | at least 35% | 65.0% | | |
+| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.2007 V | | |
 
-Every row of the specification that the transistor-level benches judge is met at every corner. The
-rectifier biases each switch pair from a small pump on the coil, clamped at the switch's own threshold by a
-replica (doc/rectifier.md). It still misses the architecture's 1.25 V budget from an ideal 0.50 V swing, but
-the tank delivers 0.548 V at ss_cold and 0.561 V at ff_hot at drive 1, which leaves the supply 0.15 V above
-its limit. The drawn rectifier and limiter pass DRC, LVS and their layout faults in their own
-configurations. doc/failures.md records the design failures met on the way, doc/design_review.rst the
-review, doc/cpu.md the integration checks and CI times, doc/crossings.md the crossings, and doc/rectifier.md
-the rectifier's output against swing.
+(1) From `signoff sim` at tt, on the tree of commit 1ccd923, of a copy of tank_tune with the setting that
+the bench now uses, the trapezoidal method at a 128th of a period; the CI run read 923.3 MHz with gear at a
+64th, which had not converged (doc/cpu.md).
+
+Every row of the specification that the transistor-level benches judge is met at every corner, and so is
+the stretch row at 0.5 V input, by 0.7 mV. The rectifier biases each switch pair from a small pump on the
+coil, clamped at the switch's own threshold by a replica (doc/rectifier.md). It still misses the
+architecture's 1.25 V budget from an ideal 0.50 V swing, but the tank delivers 0.553 V at ss_cold and
+0.558 V at ff_hot at drive 1, which leaves the supply at least 0.128 V above its limit. The drawn rectifier
+and limiter pass DRC, LVS and their layout faults in their own configurations. doc/failures.md records the
+design failures met on the way, doc/design_review.rst the review, doc/cpu.md the integration checks and CI
+times, doc/crossings.md the crossings and the critical coupling, and doc/rectifier.md the rectifier's output
+against swing, its one operating point from cold and from above, and the shift from schematic to extraction.
 
 ## Getting started
 

@@ -47,6 +47,21 @@ margin. The supply runs below were made on the tree of commit 36c3859 with its d
 | supply_high | trapezoidal, T/40 | vdd_peak_v | 1.6837 | 1.6821 | 1.6 mV | 27 mV |
 | pce | trapezoidal, T/40 | pce_pct | 65.01 | 65.17 | 0.16 points | 3.0 points |
 
+The two benches without the supply deck's settings were checked the same way, on the tree of commit
+1ccd923 (tank_tune's trapezoidal runs as a copy of the bench with only its method changed):
+
+| Bench | Setting | Figure | At the setting | Halved step | Change | Tenth of margin |
+|---|---|---|---|---|---|---|
+| rectifier_budget | gear, T/64 | vdd_v | 1.185891 | 1.185917 | 0.03 mV | no margin (row unmet) |
+| tank_tune | trapezoidal, T/128 | f_res_mhz | 924.43 | 924.44 | 0.01 MHz | 0.22 MHz |
+
+The budget bench has an ideal source and no tank, so gear's damping does not touch it. tank_tune ran with
+gear at a 64th until commit 1ccd923 and read 923.33 MHz; halving that step gave 924.31 MHz and a 256th
+924.47 MHz, a change of about three tenths of the margin. It now runs with the trapezoidal method at a
+128th. The tank was tuned with the earlier reading, so it resonates at 924.4 MHz, 0.26% above the carrier
+and inside the row's 0.5%. The supply benches simulate the tank as it is, so their figures already carry
+that detuning, and the calibration sets the drive-1 swing on it.
+
 supply_low at a fortieth was also run: 1.4736 V and 0.6007 V, against 1.4744 V and 0.60134 V at an 80th.
 The swing then moved by 0.64 mV, more than the tenth of its margin, so supply_low and the calibration that
 sets its swing use a 64th. The calibration with the trapezoidal method found the same emf1 (0.11310 V, swing
@@ -108,13 +123,42 @@ commit 36c3859.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit 0e71fdc, on the eight-core machine, passed (SIGNOFF OPEN for the
-front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 2173 s of wall time
-(36 minutes) and 16,494 s of user plus 113 s of system CPU time (277 CPU-minutes). The rectifier's extraction
-runs with its fingers merged, but every carrier bench now simulates the extracted core. On the budget bench at
-tt the merged netlist, before its resistor pieces were joined and small couplings dropped, took 264 s of CPU
-against 155 s for the schematic, and that reduction took about a fifth off again (scratch timings). Both the 30-minute aim and the 150 CPU-minutes are missed, so ci_duration stays on
-the pending list.
+The clean-clone run of `.ci/run` on commit 1ccd923, on the eight-core machine, passed (SIGNOFF OPEN for the
+front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 1696 s of wall time
+(28.3 minutes) and 12,305 s of user plus 90 s of system CPU time (206 CPU-minutes). The run before it, on
+commit 0f191b6, whose benches and settings are the same (1ccd923 adds one well junction), took 1426 s
+(23.8 minutes) and 10,148 s of user plus 68 s of system CPU time (170 CPU-minutes). Every bench took 2% to
+51% longer in the later run (testpin the most), so the CPU time on this machine varies by about a fifth with
+its load, which this project does not control. Summed over the runs of the run of 0f191b6 (from each run's
+deck to its log; 12,887 s in the run of 1ccd923 against 10,840 s), the benches took:
+
+| Bench | Runs | Seconds | Share |
+|---|---|---|---|
+| frontend | 3 | 2954 | 27% |
+| supply_low | 3 | 1816 | 17% |
+| notch | 6 | 1478 | 14% |
+| testpin | 90 | 1176 | 11% |
+| backscatter | 3 | 1040 | 10% |
+| supply_high | 3 | 995 | 9% |
+| rectifier_budget (drawn rectifier) | 3 | 586 | 5% |
+| supply_min, pce, tank_tune and the carrier-free benches | | 789 | 7% |
+
+Against the run of commit 36c3859 (248 CPU-minutes), four changes took the time off in the run of 0f191b6: the test-pin clock
+(3318 s to 1176 s), the trapezoidal method in supply_high, supply_min and pce (2440 s to 1488 s), the budget
+bench run once instead of in both configurations (about 490 s), and supply_low at the trapezoidal method and a
+64th (2016 s to 1816 s). The frontend, notch and backscatter runs, whose settings did not change, took 10%
+less than in that run (6077 s to 5472 s), which shows the same spread of the machine's load. The wall time meets
+the 30-minute aim in both runs, and a two-core machine would need about 85 to 105 minutes, inside the
+two-hour limit. The 150 CPU-minutes are missed in both, so ci_duration stays on the pending list. Each carrier run costs about 0.9 ms a
+time step on the extracted core (739 circuit equations, 65% of the time in device evaluation; ngspice's
+rusage on a short copy of supply_low at tt), and the frontend's 50 us, the notch's 16 us and supply_low's
+13 us at the steps that converge are what the rows need, so no further cut was found that keeps every
+figure converged.
+
+The clean-clone run of commit 0e71fdc, with the supply benches at gear and a 64th and the budget bench in both
+configurations, took 2173 s of wall time (36 minutes) and 277 CPU-minutes. On the budget bench at tt the
+merged netlist, before its resistor pieces were joined and small couplings dropped, took 264 s of CPU
+against 155 s for the schematic, and that reduction took about a fifth off again (scratch timings).
 
 Earlier runs, with the previous rectifier:
 

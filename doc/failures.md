@@ -336,6 +336,11 @@ detector's output below the slicer's trip point for the first 2.4 us, which the 
 second pulse of 1.83 us (crossing run, doc/crossings.md). The post script now counts pulses from 6 us, 4 us
 before the notch; the whole-circuit run from cold still counts from its start.
 
+**The tank was tuned on an unconverged reading.** tank_tune read the resonance with gear at a 64th, which
+shifts the phase of the coil's current: it gave 923.33 MHz, and 924.31 and 924.47 MHz at a 128th and a
+256th. The bench now uses the trapezoidal method at a 128th (924.43 MHz, 924.44 MHz when halved). The tank
+therefore sits 0.26% above the carrier instead of 0.14%, still inside the 0.5% row; it was not tuned again.
+
 ## Layout
 
 **Contacts off their local interconnect.** Float rounding placed contact arrays 5 nm off their li pads, and

@@ -23,9 +23,8 @@ every pair rests on its own source.
 The figures in the device table come from scratch runs of the rectifier alone at 40 uA, 0.50 V and ss_cold.
 The well junctions of the two upper cells (each NMOS p-well on its deep n-well, and the deep n-well on the
 substrate) and of the first cell's PMOS n-well on the substrate are in rectifier_wells beside the rectifier,
-because Magic extracts no well junction. Adding the first cell's n-well (494 um2 at mid1) left the budget
-bench at ss_cold at 1.1974 V, as without it (`signoff sim` of rectifier_budget in the drawn rectifier's
-configuration, and the clean-clone CI run of commit 0f191b6).
+because Magic extracts no well junction. Adding the first cell's n-well (494 um2 at mid1) moved the budget
+bench at ss_cold from 1.197437 V to 1.197439 V (clean-clone CI runs of commits 0f191b6 and 1ccd923).
 
 ## Output against swing
 
@@ -91,3 +90,25 @@ ff_hot, so it has one operating point. At ss_cold it has a slow tail of about 6 
 reads low while it still rises, and from cold VDD was still 17 mV below the settled figure after 36,000 cycles
 (39 us, with gear) and within 0.2 mV of it after 72,000 (78 us). The two integrations differ by a few
 millivolts here (doc/cpu.md), which does not change the conclusion.
+
+## From schematic to extraction on the whole core
+
+The supply rows simulate the drawn rectifier and limiter from their extractions. The table compares them with
+the same benches run on the schematics of both blocks (`signoff sim ... --schematic` of supply_low and
+supply_high at each corner on the tree of commit a76e654) and the extracted figures of the clean-clone CI
+run of commit 0f191b6, whose circuits are those of a76e654.
+
+| Corner | supply_low, schematic (V) | supply_low, extracted (V) | Shift (mV) | Swing, schematic and extracted (V) | supply_high peak, schematic (V) | supply_high peak, extracted (V) | Shift (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.3124 | 1.4737 | +161 | 0.535, 0.601 | 1.6892 | 1.6837 | -5.5 |
+| ss_cold | 1.4991 | 1.3669 | -132 | 0.600, 0.553 | 1.7674 | 1.7591 | -8.3 |
+| ff_hot | 0.9675 | 1.3285 | +361 | 0.427, 0.558 | 1.5711 | 1.5674 | -3.7 |
+
+At drive 1 the shift is the tank's, not the rectifier's. The tank is tuned to 922 MHz on the extracted core,
+whose couplers add about 0.4 pF of bottom-plate capacitance to the coil that the kit's MIM model leaves out
+of the schematic. On the schematic the tank therefore resonates higher: the swing falls at tt and ff_hot, and
+at ss_cold, where the capacitors are high, the higher resonance lands nearer the carrier and the swing rises.
+At equal swing the rectifier's own shift is small: on the budget bench from an ideal 0.50 V the schematic
+gives 1.203, 1.220 and 1.170 V and the extraction 1.186, 1.197 and 1.153 V at tt, ss_cold and ff_hot, a
+shift of -17 to -23 mV (section "Output against swing" and the same CI run). At drive 4 the limiter sets the
+peak, and the extraction lowers it by 4 to 8 mV.
