@@ -140,7 +140,7 @@ simulator's accuracy. The table keeps what that review found and where each find
        extraction. The cell gives 1.15 to 1.20 V from an ideal 0.50 V, short of the 1.25 V budget.
      - supply_at_low_input: 1.474, 1.367 and 1.328 V at tt, ss_cold and ff_hot, from swings of 0.601, 0.553
        and 0.558 V; the drawn rectifier's budget 1.186, 1.197 and 1.153 V, pending (clean-clone CI run of
-       commit 1ccd923).
+       commit dabdb32).
    * - V2
      - supply_low, supply_min, pce, supply_high and the drive calibration held only the tank and rectifier,
        not the envelope, modulator and slicer loads that the tank was tuned with.
@@ -148,8 +148,7 @@ simulator's accuracy. The table keeps what that review found and where each find
      - Every carrier bench and scripts/calibrate.py now instantiate frontend_core with the controller outputs
        low (benches/core.spice)
      - drive_one_swing and the supply rows. The whole core, with the rectifier's extraction, resonates at
-       924.4 MHz at tt (signoff sim of a copy of tank_tune with the trapezoidal method at a 128th on the
-       tree of commit 1ccd923; V9).
+       924.4 MHz at tt (clean-clone CI run of commit dabdb32; V9).
    * - V3
      - supply_low at ss_cold settles where it starts (1.081 V from 1.40 V, 1.146 V from 1.16 V).
      - Makes the ss_cold figure untrustworthy; a risk of two operating points
@@ -211,7 +210,8 @@ simulator's accuracy. The table keeps what that review found and where each find
        of the row's margin; the tank was tuned on that reading.
      - The tank sits 0.26% above the carrier instead of 0.14%; the row and every supply figure hold
      - tank_tune uses the trapezoidal method at a 128th; the tank was not tuned again
-     - tank_resonance: 924.43 MHz, 924.44 MHz at a 256th (doc/cpu.md).
+     - tank_resonance: 924.43 MHz in the clean-clone CI run of commit dabdb32, 924.44 MHz at a 256th
+       (doc/cpu.md).
 
 The review also found that the slicer's comment gave its offset as 25 mV, where it is 48 mV at tt, and that
 the envelope's comment gave its ripple as under 1 mV, where it is 68 mV peak to peak at twice the carrier at

@@ -32,7 +32,7 @@ script (layout/core.py), and the front end simulates both from their extracted l
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 1ccd923. The limiter and the
+The figures below come from the clean-clone run of `.ci/run` on commit dabdb32. The limiter and the
 rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers merged), the
 other blocks from their schematics. Nothing here is signed off yet: signoff/pending lists what is open,
 with reasons.
@@ -53,14 +53,10 @@ with reasons.
 | Limiter phase margin, worst of 10 uA, 300 uA and 3 mA | at least 45 degrees | 51.7 | 48.2 | 56.8 |
 | Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 71.2 mV | 26.9 to 73.3 mV | 36.9 to 81.6 mV |
 | Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
-| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 924.4 MHz (1) | | |
+| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 924.4 MHz | | |
 | Drawn rectifier alone from an ideal 0.50 V swing (its configuration's row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
 | Conversion efficiency (stretch) | at least 35% | 65.0% | | |
 | VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.2007 V | | |
-
-(1) From `signoff sim` at tt, on the tree of commit 1ccd923, of a copy of tank_tune with the setting that
-the bench now uses, the trapezoidal method at a 128th of a period; the CI run read 923.3 MHz with gear at a
-64th, which had not converged (doc/cpu.md).
 
 Every row of the specification that the transistor-level benches judge is met at every corner, and so is
 the stretch row at 0.5 V input, by 0.7 mV. The rectifier biases each switch pair from a small pump on the

@@ -123,6 +123,12 @@ commit 36c3859.
 
 ## CI time
 
+The clean-clone run of `.ci/run` on commit dabdb32, on the eight-core machine, passed (SIGNOFF OPEN for the
+front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 1454 s of wall time
+(24.2 minutes) and 9721 s of user plus 64 s of system CPU time (163 CPU-minutes). That commit reads the
+tank's resonance at a 128th of a period with the trapezoidal method, which adds about two CPU-minutes; every
+other bench is as in the two runs before it.
+
 The clean-clone run of `.ci/run` on commit 1ccd923, on the eight-core machine, passed (SIGNOFF OPEN for the
 front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 1696 s of wall time
 (28.3 minutes) and 12,305 s of user plus 90 s of system CPU time (206 CPU-minutes). The run before it, on
@@ -148,8 +154,8 @@ Against the run of commit 36c3859 (248 CPU-minutes), four changes took the time 
 bench run once instead of in both configurations (about 490 s), and supply_low at the trapezoidal method and a
 64th (2016 s to 1816 s). The frontend, notch and backscatter runs, whose settings did not change, took 10%
 less than in that run (6077 s to 5472 s), which shows the same spread of the machine's load. The wall time meets
-the 30-minute aim in both runs, and a two-core machine would need about 85 to 105 minutes, inside the
-two-hour limit. The 150 CPU-minutes are missed in both, so ci_duration stays on the pending list. Each carrier run costs about 0.9 ms a
+the 30-minute aim in the three runs, and a two-core machine would need about 80 to 105 minutes, inside the
+two-hour limit. The 150 CPU-minutes are missed in all three, so ci_duration stays on the pending list. Each carrier run costs about 0.9 ms a
 time step on the extracted core (739 circuit equations, 65% of the time in device evaluation; ngspice's
 rusage on a short copy of supply_low at tt), and the frontend's 50 us, the notch's 16 us and supply_low's
 13 us at the steps that converge are what the rows need, so no further cut was found that keeps every
