@@ -6,4 +6,4 @@
 xcore coil_p coil_n vdd 0 demod_out mod_in 0 0 0 test_pin vdd 0 frontend_core
 
 * receiver load
-xload demod_out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
+xload demod_out 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1

@@ -195,8 +195,8 @@ simulator's accuracy. The table keeps what that review found and where each find
      - The supply benches and the calibration use the trapezoidal method, at a 64th where the swing is read
        and at a fortieth elsewhere
      - doc/cpu.md: halving the step moves the supply_low swing by 0.20 mV against a tenth of margin of
-       0.46 mV, the supply_high peak by 1.6 mV and pce by 0.16 points (signoff sim at tt on the tree of
-       commit 36c3859).
+       0.46 mV, the supply_high peak by 1.6 mV and pce by 0.005 points (signoff sim at tt on the tree of
+       commit 36c3859, and for pce on that of ad73668 with its load sense fixed, V10).
    * - V8
      - The notch bench starts the envelope's output from an initial value, but its input couplers start
        uncharged; at the sf_cold crossing that held demod_out low for 2.4 us, counted as a second pulse.
@@ -212,6 +212,16 @@ simulator's accuracy. The table keeps what that review found and where each find
      - tank_tune uses the trapezoidal method at a 128th; the tank was not tuned again
      - tank_resonance: 924.43 MHz in the clean-clone CI run of commit dabdb32, 924.44 MHz at a 256th
        (doc/cpu.md).
+   * - V10
+     - The efficiency bench's load-sense node had the same name as the output of the receiver's load
+       inverter in benches/core.spice, so the inverter pulled about 79 uA through the sense and VDD sat at
+       1.14 V.
+     - conversion_efficiency read 65.0% where the bench as intended gives 37.3%; a stretch row, so no gate
+       moved
+     - The inverter's output is load_y; the bench prints its mean load current, and pce_load_current holds
+       it to 40 uA within 1%
+     - conversion_efficiency and pce_load_current at tt: 37.27% and 40.0 uA (signoff sim of pce on the tree
+       of commit ad73668 with the fix; halving the step gave 37.26%).
 
 The review also found that the slicer's comment gave its offset as 25 mV, where it is 48 mV at tt, and that
 the envelope's comment gave its ripple as under 1 mV, where it is 68 mV peak to peak at twice the carrier at

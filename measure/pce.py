@@ -2,7 +2,8 @@
 
 PCE is the load power over the power delivered into the rectifier input, each averaged over the
 same whole carrier cycles. The input power is v(coil_p) i(coil_p) + v(coil_n) i(coil_n), both
-against gnd, so common-mode current into the cell is counted too.
+against gnd, so common-mode current into the cell is counted too. The mean load current is printed
+as well, so that a bench whose load sense also carries another block's current shows it.
 """
 
 import sys
@@ -38,10 +39,11 @@ def measure(wave, min_cycles=MIN_CYCLES):
     p_in = cycle_mean(time, wave["v(coil_p)"] * wave["i(vrectp)"]
                       + wave["v(coil_n)"] * wave["i(vrectn)"], start, stop)
     p_load = cycle_mean(time, wave["v(vdd)"] * wave["iload"], start, stop)
+    i_load = cycle_mean(time, wave["iload"], start, stop)
     if p_in <= 0:
         raise WaveformError(f"input power {p_in:.3g} W is not positive")
     return {"pce_pct": 100 * p_load / p_in, "p_in_uw": p_in * 1e6,
-            "p_load_uw": p_load * 1e6, "cycles": cycles}
+            "p_load_uw": p_load * 1e6, "i_load_ua": i_load * 1e6, "cycles": cycles}
 
 
 def main(argv=None):

@@ -10,6 +10,7 @@ def test_known_power_in_phase():
     result = pce.measure(rectifier_run(amplitude=0.6, current=50e-6))
     assert result["p_in_uw"] == pytest.approx(0.6 * 50 / 2, rel=2e-3)
     assert result["p_load_uw"] == pytest.approx(1.4 * 40, rel=1e-6)
+    assert result["i_load_ua"] == pytest.approx(40, rel=1e-6)
     assert result["pce_pct"] == pytest.approx(100 * 1.4 * 40 / 15.0, rel=2e-3)
 
 

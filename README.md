@@ -55,8 +55,12 @@ with reasons.
 | Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
 | Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 924.4 MHz | | |
 | Drawn rectifier alone from an ideal 0.50 V swing (its configuration's row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
-| Conversion efficiency (stretch) | at least 35% | 65.0% | | |
+| Conversion efficiency (stretch) | at least 35% | 37.3% (1) | | |
 | VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.2007 V | | |
+
+(1) That CI run read 65.0%, because the bench's load sense also carried the receiver's inverter
+(doc/failures.md). The figure here is from `signoff sim` of pce at tt on the tree of commit ad73668 with
+that fixed, which also gives 40.0 uA for the new row pce_load_current.
 
 Every row of the specification that the transistor-level benches judge is met at every corner, and so is
 the stretch row at 0.5 V input, by 0.7 mV. The rectifier biases each switch pair from a small pump on the

@@ -37,7 +37,9 @@ took 93 s and gear at a 64th 126 s at ff_hot.
 
 Each setting was checked once at tt, outside CI, by halving the maximum step (`--at steps=...` on the
 bench itself). A figure counts as converged when the halved step moves it by less than a tenth of its row's
-margin. The supply runs below were made on the tree of commit 36c3859 with its drive levels.
+margin. The supply runs below were made on the tree of commit 36c3859 with its drive levels, except pce,
+which was run again on the tree of commit ad73668 after its load sense was separated from the receiver's
+inverter (doc/failures.md); before that it read 65.01% and 65.17%.
 
 | Bench | Setting | Figure | At the setting | Halved step | Change | Tenth of margin |
 |---|---|---|---|---|---|---|
@@ -45,7 +47,7 @@ margin. The supply runs below were made on the tree of commit 36c3859 with its d
 | supply_low | trapezoidal, T/64 | swing_v | 0.60144 | 0.60124 | 0.20 mV | 0.46 mV |
 | supply_low | trapezoidal, T/64 | vdd_drift_mv | 0.266 | 0.328 | 0.06 mV | 0.17 mV |
 | supply_high | trapezoidal, T/40 | vdd_peak_v | 1.6837 | 1.6821 | 1.6 mV | 27 mV |
-| pce | trapezoidal, T/40 | pce_pct | 65.01 | 65.17 | 0.16 points | 3.0 points |
+| pce | trapezoidal, T/40 | pce_pct | 37.268 | 37.263 | 0.005 points | 0.23 points |
 
 The two benches without the supply deck's settings were checked the same way, on the tree of commit
 1ccd923 (tank_tune's trapezoidal runs as a copy of the bench with only its method changed):

@@ -341,6 +341,16 @@ shifts the phase of the coil's current: it gave 923.33 MHz, and 924.31 and 924.4
 256th. The bench now uses the trapezoidal method at a 128th (924.43 MHz, 924.44 MHz when halved). The tank
 therefore sits 0.26% above the carrier instead of 0.14%, still inside the 0.5% row; it was not tuned again.
 
+**The efficiency bench's load sense also carried the receiver's inverter.** benches/core.spice named the
+output of the receiver's load inverter `load`, and the efficiency bench used the same node name for its
+40 uA load behind the sensing source. The inverter's output, driven low by a high demod_out, was thus tied
+to VDD through the sense, and drew about 79 uA more: VDD sat at 1.14 V and the bench read 65.0% (clean-clone
+CI run of commit dabdb32), counting the inverter's current as load power. Found by reading the bench's
+waveform file in review. The inverter's output is now load_y, as in the other benches, measure/pce.py also
+prints the mean load current, and the project row pce_load_current holds it to 40 uA within 1%. The bench
+now reads 37.27% at tt against the stretch row's 35% (`signoff sim` of pce on the tree of commit ad73668 with
+that fix).
+
 ## Layout
 
 **Contacts off their local interconnect.** Float rounding placed contact arrays 5 nm off their li pads, and
