@@ -1,11 +1,13 @@
 * frontend_core
 .subckt frontend_core coil_p coil_n vdd vss demod_out mod_in mod_force sel_div sel_mod test_pin
-+ vdd_div gnd_div
++ vdd_div gnd_div rect_out
 
 * power path
+* The rectifier's output is a port of its own, so that a testbench can sense its current; every parent
+* ties it to vdd.
 xtank coil_p coil_n vss tank_cap
-xrect coil_p coil_n vdd vss rect_mid1 rect_mid2 rectifier
-xwells rect_mid1 rect_mid2 vdd vss rectifier_wells
+xrect coil_p coil_n rect_out vss rect_mid1 rect_mid2 rectifier
+xwells rect_mid1 rect_mid2 rect_out vss rectifier_wells
 xres vdd vss reservoir
 xlim vdd vss limiter
 

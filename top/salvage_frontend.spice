@@ -10,7 +10,7 @@ rwvdiv vdd vdd_div sky130_fd_pr__res_generic_m2 w=2 l=200
 rwgdiv gnd gnd_div sky130_fd_pr__res_generic_m2 w=2 l=200
 
 xcore coil_p coil_n vdd_core gnd_core demod_out mod_in mod_force sel_div sel_mod test_pin
-+ vdd_div gnd_div frontend_core
++ vdd_div gnd_div vdd_core frontend_core
 
 * test-mode controller, from build/logic in the view the bench includes
 xctl test_en test_clk test_data sel_div sel_mod mod_force vdd_core gnd_core test_controller
