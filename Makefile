@@ -114,3 +114,9 @@ test: build pytest
 
 clean:
 	rm -rf build
+
+# model records outside CI: the dynamic-range sweep, the six-symbol decode and the reply limits at each
+# corner, written into doc/model.md and doc/model_sweep.png
+.PHONY: model
+model: build
+	$(PYTHON) -m model.records

@@ -2,8 +2,14 @@ backscatter depth at drive 1
 .include benches/link.spice
 .include benches/drive.spice
 .include benches/core.spice
-.param period={1/922e6} vdd_start=1.20 env_start=0.47 high=1.2 edge=10n
-.param half=3.125u start=0.5u
+.param period={1/922e6} edge=10n
+.param half=3.125u start=1.5u cycles=12910
+
+* settled supply and envelope at each corner, told apart by the corner's supply setting
+.param low_corner={vdd < 1.3} high_corner={vdd > 1.7}
+.param vdd_start={low_corner ? 1.34 : (high_corner ? 1.38 : 1.47)}
+.param env_start={low_corner ? 0.31 : (high_corner ? 0.43 : 0.45)}
+.param high={vdd_start}
 
 * carrier on over 20 cycles to drive 1
 venv env 0 pwl(0 0 {20*period} {emf1})
@@ -19,8 +25,8 @@ vreply reply 0 pwl(0 0 {start} 0 {start+edge} {high}
 + {start+2*half} 0 {start+2*half+edge} {high})
 rreply reply mod_in 50
 
-* Start the supply at 1.2 V, the lowest VDD of the specification and below its settled point at every
-* corner, so that the switch gate, which is VDD, is never lifted by the start.
+* Start the supply and the envelope near their settled values at drive 1, as the notch bench does. The
+* reply starts 1.5 us in, and the bench prints VDD's drift over the 1000 cycles before it.
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options reltol=1e-3 klu bypass=1 num_threads=1
@@ -28,7 +34,9 @@ rreply reply mod_in 50
 
 * end with the long on-time
 * The trapezoidal method at a fortieth of a period moves the depth by 1.4 points from a twentieth.
-.tran {period/40} {11988*period} 0 {period/40}
+.param steps=40
+.tran {period/steps} {cycles*period} 0 {period/steps}
+.csparam start={start} half={half} run_end={cycles*period}
 
 .control
 run
@@ -36,9 +44,10 @@ let vd = v(coil_p)-v(coil_n)
 let span = 20/922e6
 
 * take the swing over 20 cycles at the end of the long on-time and of the off half-bit before it
-let t_on = 11988/922e6 - 15e-9
-let t_off = 0.5e-6 + 2*3.125e-6 - 15e-9
-let t_first = 0.5e-6 + 3.125e-6 - 15e-9
+let t_on = run_end - 15e-9
+let t_off = start + 2*half - 15e-9
+let t_first = start + half - 15e-9
+let t_early = start - 1000/922e6
 let t_on0 = t_on - span
 let t_off0 = t_off - span
 meas tran on_max max vd from=$&t_on0 to=$&t_on
@@ -49,7 +58,8 @@ meas tran gate_on avg v(xcore.mod_gate) from=$&t_on0 to=$&t_on
 meas tran vdd_on find v(vdd) at=$&t_on
 meas tran vdd_off find v(vdd) at=$&t_off
 meas tran vdd_first find v(vdd) at=$&t_first
-meas tran vdd_reply find v(vdd) at=0.5e-6
+meas tran vdd_reply find v(vdd) at=$&start
+meas tran vdd_early find v(vdd) at=$&t_early
 meas tran vdd_min min v(vdd)
 let a_on = (on_max - on_min)/2
 let a_off = (off_max - off_min)/2
@@ -64,6 +74,8 @@ if gate_on < 0.5
   quit 1
 end
 let depth_pct = 100*(1 - a_on/a_off)
+let vdd_drift_mv = abs(vdd_reply - vdd_early)*1000
+echo "vdd_drift_mv = $&vdd_drift_mv"
 echo "a_on_v = $&a_on"
 echo "a_off_v = $&a_off"
 echo "vdd_on_v = $&vdd_on"

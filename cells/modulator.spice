@@ -22,14 +22,10 @@ cw_mod_gate mod_gate vss 5f
 * short the tank
 * One device across the coil, since the coil's mean is ground and its lower terminal then sets the gate drive.
 * Two devices to ground would need four times the width for the same on-resistance.
-* The gate follows VDD, which sags by about 0.45 V over a whole-bit on-time at drive 1, so eight 4 um
-* fingers keep the depth near 57% with the gate at 0.8 V, where four gave 41%.
-xsw1 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw2 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw3 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw4 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw5 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw6 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw7 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw8 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The gate follows VDD, which sags to between 0.87 and 1.08 V over a whole-bit on-time at drive 1, and
+* the depth follows the gate. Two 5 um fingers give 40.2% at ff_hot, the shallowest corner, against
+* 35.7% with two 4 um fingers and 54.3% with four. VDD falls about as far at each of these depths,
+* because the rectifier delivers nothing during the on-time.
+xsw1 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw2 coil_p mod_gate coil_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends

@@ -1,6 +1,18 @@
 * reservoir
 .subckt reservoir vdd vss
-* 308 units of 30 um square, 560 pF at tt and 498 pF at cap low, so a 3.2 us notch at 42 uA droops 0.27 V
+
+* MIM plates
+* 308 units of 30 um square, 560 pF at tt, 628 pF at ss_cold and 495 pF at ff_hot
 * m, not mult, because the kit model reads mult only in its mismatch term
 xc1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=308
+
+* varactors under the plates
+* One thin-oxide n-well varactor sits under every MIM unit, gate on vdd, well and substrate on vss, so it
+* is in accumulation above 0.8 V. Together they add 409 pF at 1.2 V and tt (384 pF at ss_cold, 431 pF
+* at ff_hot), within 0.3% of that from 0.8 to 1.9 V at tt.
+* An nfet gate capacitor of this size draws a false direct current of about 23 uA under the benches'
+* bypass=1, so a varactor is used, whose charge model does not.
+* The kit's models carry no gate tunnelling, so no bench shows the leakage of these 50,000 um2 of 4.2 nm
+* oxide. At 1.5 V it is estimated at tens of nA.
+xv1 vdd vss vss sky130_fd_pr__cap_var_lvt w=13 l=12.5 m=308
 .ends

@@ -59,15 +59,15 @@ RECTIFIER = {
     "xcs3": dict(w=50, l=50),
     # bias of cell 1
     **pump("n", 1, "npnp"), **pump("p", 1, "pnpn"),
-    "xqn1": dict(w=2.5, l=0.15, nf=1), "xqp1": dict(w=2.5, l=0.15, nf=1),
+    "xqn1": dict(w=40, l=0.15, nf=8), "xqp1": dict(w=40, l=0.15, nf=8),
     "xcsn1": dict(w=5, l=5), "xcsp1": dict(w=5, l=5),
     # bias of cell 2
     **pump("n", 2, "pnpn"), **pump("p", 2, "npnp"),
-    "xqn2": dict(w=2.5, l=0.15, nf=1), "xqp2": dict(w=2.5, l=0.15, nf=1),
+    "xqn2": dict(w=40, l=0.15, nf=8), "xqp2": dict(w=40, l=0.15, nf=8),
     "xcsn2": dict(w=5, l=5), "xcsp2": dict(w=5, l=5),
     # bias of cell 3
     **pump("n", 3, "npnp"), **pump("p", 3, "pnpn"),
-    "xqn3": dict(w=2.5, l=0.15, nf=1), "xqp3": dict(w=2.5, l=0.15, nf=1),
+    "xqn3": dict(w=40, l=0.15, nf=8), "xqp3": dict(w=40, l=0.15, nf=8),
     "xcsn3": dict(w=5, l=5), "xcsp3": dict(w=5, l=5),
 }
 
@@ -592,12 +592,13 @@ def switch_rows(table, k, kind, rail):
 
 
 def replica_row(table, name, drain, rail):
-    """One diode-connected finger, its gate tied to the drain and each strap leaving on its own side."""
+    """Diode-connected fingers, their gates tied to the drains and each strap leaving on its own side."""
     d = table[name]
-    assert d["nf"] == 1
-    return dict(w=d["w"], l=d["l"], sd=[rail, drain], gates=[drain],
+    fingers = d["nf"]
+    sd = [rail if i % 2 == 0 else drain for i in range(fingers + 1)]
+    return dict(w=snap(d["w"] / fingers), l=d["l"], sd=sd, gates=[drain] * fingers,
                 levels=[[(rail, "left")], [(drain, "right")]],
-                bars=[dict(side="top", net=drain, gates=[0], ties=[1])])
+                bars=[dict(side="top", net=drain, gates=range(fingers), ties=[i for i, n in enumerate(sd) if n == drain])])
 
 
 def share_levels(straps, sd, pitch):
@@ -715,6 +716,24 @@ def channel(canvas, rows, top, hook):
     return min(levels.values())
 
 
+def shield(canvas, plates, width=2.5, gap=0.5):
+    """m1 strips under a group of coil plates, joined by a p+ tap ring round them.
+
+    The plates' capacitance then ends on metal tied to the substrate all round, rather than on the
+    substrate under them, whose resistance at the carrier would dissipate in series with it.
+    """
+    c = canvas
+    x0, y0 = min(p[0] for p in plates) - 0.8, min(p[1] for p in plates) - 0.8
+    x1, y1 = max(p[2] for p in plates) + 0.8, max(p[3] for p in plates) + 0.8
+    count = int((x1 - x0 + gap) / (width + gap))
+    pitch = snap((x1 - x0 + gap) / count)
+    for i in range(count):
+        left = snap(x0 + i * pitch)
+        right = x1 if i == count - 1 else snap(left + pitch - gap)
+        c.box("m1", left, y0, right, y1)
+    return ring(c, x0, y0, x1, y1, "p")
+
+
 def draw_rectifier(path):
     c = Canvas("rectifier")
     t = RECTIFIER
@@ -794,6 +813,9 @@ def draw_rectifier(path):
             row = CapRow(c, spec, direction * edge, cap_y, direction)
             plates[side].extend(row.coil_plates)
             rows.append((side, row))
+
+            # ground shield under the coil plates
+            shield(c, row.coil_plates)
         floor = channel(c, rows, cap_y - 1.0, hook)
 
         # bridges across the centre, under the tracks

@@ -96,6 +96,15 @@ def test_glitch_gives_two_pulses_and_worst_width_in_either_order():
     assert short_first["width_us"] == pytest.approx(0.6, abs=0.01)
 
 
+def test_lowest_supply_is_read_from_the_notch_on():
+    wave = demod_run()
+    time = wave["time"]
+    wave["v(vdd)"][(time > 5e-6) & (time < 6e-6)] = 1.0
+    wave["v(vdd)"][(time > 11e-6) & (time < 12e-6)] = 1.15
+    result = pulses.measure(time, wave["v(vdd)"], wave["v(demod_out)"], wave["v(env)"])
+    assert result["vdd_notch_min_v"] == pytest.approx(1.15)
+
+
 def test_envelope_without_notch_fails():
     wave = demod_run()
     wave["v(env)"] = np.full_like(wave["time"], 0.1)

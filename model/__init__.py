@@ -1,0 +1,1 @@
+"""Python model of the front end's errors and noise"""

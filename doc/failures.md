@@ -392,3 +392,87 @@ about 150 um of track. Placed innermost, it carries 18 to 21 fF.
 `signoff extract` of that configuration writes the configured netlist instead of Magic's, so a second
 `make build` merged an already merged netlist. The Makefile extracts from layout/extract.toml, which sets no
 netlist of its own.
+
+**The bias at threshold let the stack conduct backwards.** With each switch pair biased by a one-finger
+replica, the pair sat at its threshold near every zero crossing and through the first microsecond of a
+notch, while the gate couplers held the bias. The rectifier drew a mean of 13.3 uA from VDD through the
+drive-1 notch at tt, and VDD fell at 0.215 V/us over the notch's first 0.2 us, against the 0.071 V/us that
+the load alone takes (scratch copy of the notch bench with i(vrect_sense) measured, on the extraction of the
+previous cell). The efficiency bench read 36.4%, still rising by 7.0 mV over its last 1000 cycles (scratch
+run of the new pce deck at tt). The replica is now sixteen fingers wide, so the bias sits below threshold
+by a margin that follows it. Five attempts were run at tt, each as scratch copies of the schematic and the
+merged extraction with only the pump capacitors and replicas changed:
+
+| Attempt | Pump capacitors | Replica | Notch current, drive 1 (uA) | VDD at 0.50 V, budget bench (V) |
+|---|---|---|---|---|
+| Previous cell | 4 x 4 um | 2.5 um, one finger | 13.3 | 1.186 |
+| B | 2 x 2 um | 10 um | 2.90 | not run |
+| C | 2 x 2 um | 20 um | 1.95 | 0.860 |
+| D | 4 x 4 um | 20 um | 4.08 | 1.123 |
+| E | 4 x 4 um | 10 um | not run | 1.152 |
+| G (kept) | 4 x 4 um | 40 um | 2.39 | 1.066 |
+
+The smaller pump capacitors of B and C saved about a quarter of the input power (efficiency 47.6% and
+49.7% at the old drive level, pce deck, VDD still rising), but the pump's current then falls with the swing,
+and the bias with it, so C gave 0.26 V less than D at a 0.50 V swing. Attempts B and C ran on the previous
+tank and extraction without the shield, and D, E and G on the shielded extraction with the tank tuned
+again. The budget bench of G reads 1.074 V at tt on the drawn block, 1.240 V at ff_hot and 1.277 V at
+ss_cold (still falling by 6.6 mV over its last 1000 cycles) at a 0.55 V swing, against 1.291 V and 1.347 V
+for the previous cell, so the row drawn_rectifier_budget now misses by more.
+
+**Coil plates over an untapped substrate.** The coil-side MIM bottom plates sat over substrate tapped only in
+the centre column, up to 240 um away, and the extraction showed 0.358 pF from each coil terminal to an ideal
+vss. With 50 Ohm in series with each, supply_low at ff_hot fell by 30 mV (1.3288 to 1.2987 V, `signoff sim`
+runs of the record of that case). Each group of coil plates now has metal 1 strips under it, joined by a
+p+ tap ring, so the extraction gives 0.91 pF to a tapped ground. The tank capacitor was reduced to match.
+
+**The model's rectifier fit at forced supplies.** The model bench first fitted the rectifier with VDD held at
+2.05 and 2.45 times the source amplitude for 1200 cycles each. At ff_hot the upper voltage lay above the
+rectifier's open-circuit voltage, the stack conducted backwards (-14 and -29 uA) and was still moving by 6 to
+7 uA over 300 cycles, and the model read 1.2756 V against 1.3333 V on the transistors, 57.6 mV apart
+(`signoff sim` of the model bench at ff_hot, scratch configuration, on the working tree of commit 51746ce
+with the reservoir raised to about 0.95 nF). Driving the rectifier from the link and tank instead settled worse and read 64.7 mV
+apart (scratch run of the bench at ff_hot). The fix holds the load instead of VDD, runs 3000 cycles before
+the first reading because the gate biases settle over microseconds, and reads the tank's other blocks at
+the same swing. The same scratch runs then read 1.3, 17.7 and 22.7 mV at tt, ss_cold and ff_hot.
+
+**The model's held load dropped VDD under mid2.** A 1 mA load stepped onto the rectifier at a 0.40 V swing
+pulled VDD below mid2 within a few cycles, the p-well junction of the third cell conducted forward, and
+ngspice stopped with a time step of 3e-23 s (records fit at tt on the tree of commit 51746ce). The steps now
+ramp over 200 cycles, the load fades below about 1 V, the records apply loads of 250 uA and more only from
+a 0.8 V swing up, and the fit reads the sensed current. A rectifier run of the records that still fails is
+left out of the fit and listed with the records.
+
+## Storage, reply and notch bench
+
+**A gate capacitor in the reservoir read as a 23 uA load.** To raise the storage to about 0.95 nF, 308
+nfet_01v8 gates of 13 um square (401 pF) were first placed under the MIM, gate on vdd and channel on vss. The
+drive-1 notch at tt then read 1.327 V just before the notch and still falling, where the MIM alone read
+1.452 V (scratch runs of the notch deck at tt). A sense source in series with the gates read a mean of 27.7 uA
+from 1 to 3 us with the benches' bypass=1, and 4.5 uA, the charging current, with bypass=0 (scratch copies of
+that run cut at 3 us). ngspice's device bypass keeps a BSIM4 device's charges when its voltages barely move,
+and in a device this large the error acts as a direct current. The reservoir now uses the kit's n-well
+varactor (cap_var_lvt), whose charge is a behavioural expression: with bypass=1 it read 1.4308 V at 3 us,
+against 1.4309 V with an ideal 401 pF capacitor in the same copy.
+
+**The notch bench started every corner from one supply and one envelope.** With the settling rows back at 15
+and 5 mV, the residual of the slicer's average read 18.3 mV at tt and drive 1 (CI run of commit 337c1a4),
+because the average started 0.14 V below the envelope and has a 4.4 us time constant. The bench now picks its
+starts from the corner's supply setting and the drive, a little below each settled envelope and near each
+settled supply, and reads a residual of 0.02 to 6.3 mV and a drift of 0.30 to 1.38 mV (`signoff sim` of notch
+at tt, ss_cold and ff_hot and at both drives).
+
+**A whole-bit reply emptied the reservoir.** The backscatter bench started at 1.2 V, and eight 4 um switch
+fingers gave depths of 52.9 to 63.2% while VDD fell to 0.834, 0.804 and 0.640 V at tt, ss_cold and ff_hot (CI
+run of commit 337c1a4). Started from the settled supply with the larger reservoir, four fingers still gave
+54.3% at ff_hot and two gave 35.7% (`signoff sim` of backscatter at ff_hot). Two 5 um fingers give 56.5, 48.3
+and 40.2%, and VDD falls to 1.084, 1.004 and 0.869 V (`signoff sim` of backscatter at tt, ss_cold and ff_hot).
+VDD still leaves 1.2 V during the on-time, because the rectifier delivers nothing while the tank is shorted,
+and VDD falls faster than the 40 uA load alone would take it, as it does in a notch.
+
+**VDD left 1.2 V in every notch.** The 560 pF reservoir let VDD fall to 1.138, 1.093 and 1.015 V at drive 1 in
+the notch bench (tt, ss_cold and ff_hot, CI run of commit 337c1a4). With 409 pF of varactor under the MIM, the
+lowest VDD is 1.275, 1.182 and 1.156 V at drive 1 and 1.403, 1.391 and 1.278 V at drive 4 (`signoff sim` of
+notch), and start-up from cold takes 18.5 us at ss_cold (`signoff sim` of frontend, before the modulator was
+narrowed). ss_cold and ff_hot still miss 1.2 V at drive 1, because the rectifier draws 7.4 and 14.4 uA from
+VDD through the notch on top of the load.
