@@ -36,8 +36,8 @@ rmod mod_drv mod_in 50
 .save v(vdd) v(demod_out) v(env) v(xcore.env_det) v(xcore.xslc.avg) i(vrect_sense)
 
 * output grid of 10 ns, step limit from the carrier, 2.5 us after the notch for the end guard
-* The trapezoidal method at a twentieth of a period gives the pulse width of gear at a 64th within 1 ns.
-.param steps=20
+* A fortieth of a period: at a twentieth the notch's lowest VDD moved by 11 to 28 mV when the step was halved.
+.param steps=40
 .tran 10n {14752*period} 0 {period/steps}
 
 .control

@@ -4,9 +4,11 @@ The rectifier is three cross-coupled differential-drive cells stacked in DC seri
 and vdd. Every switch pair has its own MIM gate couplers from the coil, so that the coil's swing drives
 each gate around a DC bias instead of around the switch's source. The bias of each pair comes from a
 five-diode Dickson pump of native devices on the coil, referenced to the pair's source and clamped by a
-diode-connected replica of one finger of the switch. The bias therefore sits at the switch's own threshold
-at every corner (NMOS 0.42 to 0.60 V, PMOS 0.43 to 0.75 V at 100 nA/um from ff_hot to ss_cold), and the
-0.25 V single-ended swing turns the switch on in its half cycle and off in the other. The pumps need no
+diode-connected replica of the switch that is sixteen fingers wide. The replica carries the pump's current
+at a sixteenth of the density of one finger, so the bias sits below the switch's threshold by a margin that
+follows the threshold over process and temperature (NMOS 0.42 to 0.60 V, PMOS 0.43 to 0.75 V at 100 nA/um
+from ff_hot to ss_cold). The 0.30 V single-ended swing at drive 1 turns the switch on in its half cycle and
+off in the other, and near each zero crossing and in a notch the pair conducts little. The pumps need no
 stage output, so every cell gets its bias from the first cycles of a cold start, and without a carrier
 every pair rests on its own source.
 
@@ -16,46 +18,75 @@ every pair rests on its own source.
 | PMOS switches | pfet_01v8 150/0.15, 60 fingers | three times the NMOS for the holes' mobility |
 | Input couplers | 60 x 60 um MIM, 7.2 pF | 17 mV more VDD at 0.50 V than 4.4 pF |
 | Gate couplers | 32 x 32 and 52 x 52 um MIM | 94% of the coil's swing reached the gates of twice these switches |
-| Bias pumps | five nfet_03v3_nvt 2/0.9 diodes, four 32 fF MIM | cell-1 biases of 0.58 V (NMOS) and 0.74 V (PMOS) at ss_cold and 0.50 V |
-| Replicas | one switch finger, 2.5/0.15, diode-connected | the bias follows the switch's threshold |
+| Bias pumps | five nfet_03v3_nvt 2/0.9 diodes, four 32 fF MIM | smaller capacitors let the bias fall with the swing |
+| Replicas | 40/0.15 in 8 fingers, diode-connected | bias below threshold, see the table of attempts below |
 | Stage capacitors | 50 x 50 um MIM, 5.1 pF | ripple of each cell |
 
-The figures in the device table come from scratch runs of the rectifier alone at 40 uA, 0.50 V and ss_cold.
-The well junctions of the two upper cells (each NMOS p-well on its deep n-well, and the deep n-well on the
-substrate) and of the first cell's PMOS n-well on the substrate are in rectifier_wells beside the rectifier,
-because Magic extracts no well junction. Adding the first cell's n-well (494 um2 at mid1) moved the budget
-bench at ss_cold from 1.197437 V to 1.197439 V (clean-clone CI runs of commits 0f191b6 and 1ccd923).
+The figures for the switches and couplers come from scratch runs of the rectifier alone at 40 uA, 0.50 V
+and ss_cold. The well junctions of the two upper cells (each NMOS p-well on its deep n-well, and the deep
+n-well on the substrate) and of the first cell's PMOS n-well on the substrate are in rectifier_wells beside
+the rectifier, because Magic extracts no well junction.
+
+Each group of coil-side MIM plates sits over metal 1 strips (2.5 um wide, 0.5 um apart) joined by a p+ tap
+ring, so the plates' capacitance to ground ends on tapped metal rather than on the substrate under them,
+whose resistance would dissipate at the carrier. The extraction gives 0.91 pF from each coil terminal to
+vss, and the tank capacitor (two halves of 25.75 x 25.75 um) is tuned with it.
+
+## Bias margin and reverse conduction
+
+You can read the rectifier's own current out of VDD as i(vrect_sense) in every bench that includes the
+core's deck. Through a drive-1 notch (10.0 to 13.0 us) a bias at threshold let the stack conduct
+backwards while the gate couplers held the bias for their 0.4 to 1.1 us time constants. The table gives
+the attempts at tt, each from scratch copies of the schematic and the merged extraction with only the
+pump capacitors and replicas changed.
+
+| Pump capacitors | Replica | Mean notch current, drive 1 (uA) | VDD at 0.50 V, budget bench (V) |
+|---|---|---|---|
+| 4 x 4 um | 2.5 um, 1 finger (previous cell) | 13.3 | 1.186 |
+| 2 x 2 um | 10 um | 2.90 | not run |
+| 2 x 2 um | 20 um | 1.95 | 0.860 |
+| 4 x 4 um | 20 um | 4.08 | 1.123 |
+| 4 x 4 um | 10 um | not run | 1.152 |
+| 4 x 4 um | 40 um (this cell) | 2.39 | 1.066 |
+
+Smaller pump capacitors save pump power, but the pump's current then falls with the swing and takes the
+bias down with it, so they cost far more at a 0.50 V swing than a wider replica does. The 40 um replica
+was kept as the best balance between the notch current and the output at low swing.
+
+At drive 1 and tt the efficiency bench reads 57.2% (load power over the core's input), and the rectifier
+delivers 58.5% of the core's input into VDD, against 36.4% and 42.1% for the previous cell (`signoff sim`
+of the pce deck on each tree, the previous cell's run still rising by 7.0 mV over its last 1000 cycles and
+this one by 0.16 mV). The recalibrated drive 1 needs an EMF of 0.105 V against 0.1131 V.
+
+On the drawn cell at the recalibrated drive 1 and tt, the rectifier draws a mean of 1.93 uA from VDD through
+the notch, VDD falls at 0.052 V/us over the notch's first 0.2 us, and its lowest value in the notch is
+1.288 V (scratch copy of the notch bench with i(vrect_sense) measured).
 
 ## Output against swing
 
 The budget bench drives the rectifier alone from an ideal differential source (2.5 Ohm a side) with the
-40 uA load and a 5 pF reservoir, and reads VDD over the last 100 of 6000 cycles. The table gives VDD on the
-drawn rectifier's extraction (Magic's netlist with its parallel fingers merged, before its resistor pieces were joined), from `signoff sim` of
-rectifier_budget with `--at swing=...` at each corner on the tree of commit 67bea31. Every run
-moved by less than 1.9 mV over its last 1000 cycles.
+40 uA load and a 5 pF reservoir, and reads VDD over the last 100 of 6000 cycles. The table compares the
+drawn cell with the previous one (one-finger replicas, no shield), whose figures come from `signoff sim`
+of rectifier_budget on the tree of commit 67bea31.
 
-| Swing (V) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0.45 | 1.021 | no figure (time step too small) | 1.001 |
-| 0.50 | 1.185 | 1.194 | 1.153 |
-| 0.55 | 1.326 | 1.347 | 1.291 |
-| 0.60 | 1.455 | 1.477 | 1.420 |
-| 0.65 | 1.575 | 1.596 | 1.543 |
+| Swing (V) | Corner | Previous cell (V) | This cell (V) | Run |
+|---|---|---|---|---|
+| 0.50 | tt | 1.185 | 1.074 | `signoff sim` of rectifier_budget |
+| 0.50 | tt, from cold, 12,000 cycles | 1.186 | 1.076 | scratch copy with warm=0 |
+| 0.55 | ss_cold | 1.347 | 1.277 | scratch extraction of the same sizes, still falling by 6.6 mV |
+| 0.55 | ff_hot | 1.291 | 1.240 | scratch extraction of the same sizes |
 
-The architecture's budget, 1.25 V from 0.50 V, is not met: the cell gives 1.15 to 1.19 V there, about
-0.1 V more than the previous cell with fixed pump offsets (0.95 V at tt and 1.09 V at ff_hot on the
-schematic). At 0.6 V and tt it gives the 1.45 V that the budget assumes. The loss at 0.50 V is the share of
-the swing taken by the input nodes' own capacitance and the conduction of both switches near each zero
-crossing, where a gate swing of 0.23 V cannot hold one switch fully off while the other is on. The attempts
-are in doc/failures.md. On the schematic the same bench gives 1.203, 1.220 and 1.170 V at tt, ss_cold and
-ff_hot.
+The architecture's budget, 1.25 V from 0.50 V, is missed by more than before, because the bias now sits
+below threshold and a 0.25 V gate swing turns the switches on less. From the warm start and from cold the
+cell settles to the same VDD at tt (1.074 and 1.076 V, drift 0.63 and -0.20 mV over the last 1000 cycles),
+so it has one operating point there.
 
-From the warm start VDD first falls to 0.44 V within 0.2 us, while the source ramps up over 20 cycles and the
-5 pF stand-in carries the load, and it is back at 1.17 V by 1 us (waveform of a scratch copy of the ss_cold
-run of the clean-clone CI run of commit 0e71fdc, which reads 1.197 V at the end). The figure is therefore
-read well after the start has been forgotten.
+## Records of the previous cell
 
-## One operating point
+The sections below were recorded on the previous cell (one-finger replicas, no shield) and were not run
+again on this one.
+
+### One operating point
 
 The budget bench starts near its settled point. With `--at warm=0` it starts from cold, with every node at
 zero, and with `--at cycles=12000` it runs long enough to settle from there.
@@ -69,7 +100,7 @@ zero, and with `--at cycles=12000` it runs long enough to settle from there.
 Both starts reach the same VDD at tt and ff_hot, and at ss_cold the cold start is still approaching it from
 below (`signoff sim` runs on the tree of commit 67bea31). The stack has no second, lower operating point.
 
-## One operating point on the whole core
+### One operating point on the whole core
 
 supply_low drives the whole core at drive 1 and normally starts at 1.40 V. The table gives its VDD from that
 start and from cold (`--at vdd_start=0`, every node at zero), with longer runs (`--at cycles=...`), at
@@ -91,7 +122,7 @@ reads low while it still rises, and from cold VDD was still 17 mV below the sett
 (39 us, with gear) and within 0.2 mV of it after 72,000 (78 us). The two integrations differ by a few
 millivolts here (doc/cpu.md), which does not change the conclusion.
 
-## From schematic to extraction on the whole core
+### From schematic to extraction on the whole core
 
 The supply rows simulate the drawn rectifier and limiter from their extractions. The table compares them with
 the same benches run on the schematics of both blocks (`signoff sim ... --schematic` of supply_low and
