@@ -82,11 +82,14 @@ build/crossings/critical.log: build records/records.toml records/supply_low_crit
 	done
 	@mv $@.part $@
 
-# six PIE symbols at drive 1 and ss_cold from cold, outside CI
+# six PIE symbols at drive 1 from cold, at ss_cold and ff_hot, outside CI
 pie_stream: build
 	@mkdir -p build/records
 	@printf 'include = "records/records.toml"\n' > build/records/pie.toml
-	signoff sim build/records/pie.toml pie_stream --corner ss_cold 2>&1 | tee build/records/pie_stream.log
+	@for corner in ss_cold ff_hot; do \
+	    signoff sim build/records/pie.toml pie_stream --corner $$corner --out build/records/pie_$$corner \
+	        2>&1 | tee build/records/pie_stream_$$corner.log; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -5,17 +5,15 @@
 * "A Sub-Threshold Microwave RFID Tag Chip, Compatible With RFID MIMO Reader Technology", section III-A,
 * and the cascaded cell of "Block Design for an RFID Integrated Tag in an Open-Access Technology Node",
 * section 4.2.2. Every gate pair is coupled from the coil by its own MIM pair, so that its threshold
-* can be cancelled: a bias through 200 kOhm holds each pair's gates just below its own threshold, and the
+* can be cancelled: a bias through 200 kOhm holds each pair's gates near its own threshold, and the
 * coil's swing then turns the switch hard on at its half cycle and off at the other.
 *
 * Each bias is a small charge pump on the coil, referenced to the switch's source, clamped by a
 * diode-connected replica of the switch (NMOS 0.42 to 0.60 V, PMOS 0.43 to 0.75 V at 100 nA/um from
-* ff_hot to ss_cold), so that it follows the switch's own threshold over process and temperature. The
-* replica is sixteen switch fingers wide, so it carries the pump's current at a sixteenth of the
-* density of a one-finger replica, and the bias sits below the switch's threshold by a margin that
-* follows it. A replica of one finger held the bias at threshold: both switches of a cell then
-* conducted near every zero crossing, and in a notch the stack drew 13 uA from VDD while the gate
-* couplers held the bias.
+* ff_hot to ss_cold), so that it follows the switch's own threshold over process and temperature.
+* The replica is one finger of the switch, so the bias sits at threshold. A replica sixteen fingers wide
+* set the bias below threshold and cut the stack's current out of VDD in a notch from 13 to 2 uA, but the
+* weaker switches then left VDD at 1.10 V after 43 us from cold at ss_cold with the 0.97 nF reservoir.
 * The pumps need no stage output, so a lagging cell keeps its drive and a cold stack starts from the
 * first cycles. Without a carrier the pumps give nothing, every pair rests on its source, and the
 * stack draws leakage only.
@@ -91,7 +89,7 @@ xcs3 vdd mid2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * single-ended swing. The natives' bulk is the substrate, so the upper cells' pumps lose some of their
 * headroom to body effect, which four stages cover. 32 fF pump capacitors give about 0.15 MOhm of
 * output resistance. Smaller ones save some of the pumps' power, but the bias then falls with the
-* swing: with 8 fF pumps a replica of eight fingers lost 0.26 V of VDD at a 0.50 V swing.
+* swing: with 8 fF pumps and a replica of eight fingers VDD fell by 0.26 V at a 0.50 V swing.
 
 * NMOS bias of cell 1, vss upwards
 * 0.9 um channel, the longest native bin, for the lowest reverse leakage
@@ -105,8 +103,8 @@ xcpn1a pumpn1_1 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn1b pumpn1_2 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn1c pumpn1_3 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn1d pumpn1_4 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* replica of sixteen NMOS fingers, diode-connected on the cell's source
-xqn1 bn1 bn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9
+* replica of one NMOS finger, diode-connected on the cell's source
+xqn1 bn1 bn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * 50 fF holds the bias against the coupled ripple
 xcsn1 bn1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -120,8 +118,8 @@ xcpp1a pumpp1_1 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp1b pumpp1_2 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp1c pumpp1_3 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp1d pumpp1_4 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* replica of sixteen PMOS fingers, diode-connected on the cell's source
-xqp1 bp1 bp1 mid1 mid1 sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9
+* replica of one PMOS finger, diode-connected on the cell's source
+xqp1 bp1 bp1 mid1 mid1 sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcsp1 mid1 bp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * NMOS bias of cell 2, mid1 upwards
@@ -134,7 +132,7 @@ xcpn2a pumpn2_1 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn2b pumpn2_2 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn2c pumpn2_3 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn2d pumpn2_4 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xqn2 bn2 bn2 mid1 mid1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9
+xqn2 bn2 bn2 mid1 mid1 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcsn2 bn2 mid1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * PMOS bias of cell 2, mid2 downwards
@@ -147,7 +145,7 @@ xcpp2a pumpp2_1 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp2b pumpp2_2 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp2c pumpp2_3 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp2d pumpp2_4 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xqp2 bp2 bp2 mid2 mid2 sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9
+xqp2 bp2 bp2 mid2 mid2 sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcsp2 mid2 bp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * NMOS bias of cell 3, mid2 upwards
@@ -160,7 +158,7 @@ xcpn3a pumpn3_1 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn3b pumpn3_2 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn3c pumpn3_3 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpn3d pumpn3_4 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xqn3 bn3 bn3 mid2 mid2 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9
+xqn3 bn3 bn3 mid2 mid2 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcsn3 bn3 mid2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * PMOS bias of cell 3, vdd downwards
@@ -173,7 +171,7 @@ xcpp3a pumpp3_1 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp3b pumpp3_2 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp3c pumpp3_3 coil_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpp3d pumpp3_4 coil_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xqp3 bp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9
+xqp3 bp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcsp3 vdd bp3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends

@@ -59,15 +59,15 @@ RECTIFIER = {
     "xcs3": dict(w=50, l=50),
     # bias of cell 1
     **pump("n", 1, "npnp"), **pump("p", 1, "pnpn"),
-    "xqn1": dict(w=40, l=0.15, nf=8), "xqp1": dict(w=40, l=0.15, nf=8),
+    "xqn1": dict(w=2.5, l=0.15, nf=1), "xqp1": dict(w=2.5, l=0.15, nf=1),
     "xcsn1": dict(w=5, l=5), "xcsp1": dict(w=5, l=5),
     # bias of cell 2
     **pump("n", 2, "pnpn"), **pump("p", 2, "npnp"),
-    "xqn2": dict(w=40, l=0.15, nf=8), "xqp2": dict(w=40, l=0.15, nf=8),
+    "xqn2": dict(w=2.5, l=0.15, nf=1), "xqp2": dict(w=2.5, l=0.15, nf=1),
     "xcsn2": dict(w=5, l=5), "xcsp2": dict(w=5, l=5),
     # bias of cell 3
     **pump("n", 3, "npnp"), **pump("p", 3, "pnpn"),
-    "xqn3": dict(w=40, l=0.15, nf=8), "xqp3": dict(w=40, l=0.15, nf=8),
+    "xqn3": dict(w=2.5, l=0.15, nf=1), "xqp3": dict(w=2.5, l=0.15, nf=1),
     "xcsn3": dict(w=5, l=5), "xcsp3": dict(w=5, l=5),
 }
 

@@ -25,10 +25,14 @@ rmod mod_drv mod_in 50
 .save v(vdd) v(demod_out)
 
 * 84594 cycles end 2.5 us after the last notch
-.tran 10n {84594*period} 0 {period/20} uic
+* A fortieth of a period, because the notch's lowest VDD had not converged at a twentieth
+.tran 10n {84594*period} 0 {period/40} uic
 
 .control
 run
+
+* lowest VDD once the supply is up, from the delimiter on
+meas tran vdd_stream_min_v min v(vdd) from=29u
 set wr_singlescale
 set wr_vecnames
 linearize v(vdd) v(demod_out)

@@ -476,3 +476,14 @@ lowest VDD is 1.275, 1.182 and 1.156 V at drive 1 and 1.403, 1.391 and 1.278 V a
 notch), and start-up from cold takes 18.5 us at ss_cold (`signoff sim` of frontend, before the modulator was
 narrowed). ss_cold and ff_hot still miss 1.2 V at drive 1, because the rectifier draws 7.4 and 14.4 uA from
 VDD through the notch on top of the load.
+
+**A bias below threshold did not start the supply at ss_cold.** With the replicas sixteen switch fingers wide,
+the rectifier's mean current out of VDD through the notch fell to 1.84, 0.41 and 2.45 uA at drive 1 (tt,
+ss_cold, ff_hot) and the efficiency rose to 57.2% at tt, but the weaker switches also lowered the supply:
+supply_low read 1.449, 1.232 (still falling by 7.3 mV over its last 1000 cycles) and 1.311 V, and the whole
+circuit from cold with the 0.97 nF reservoir reached 1.2 V only at 14.5 us at tt and never at ss_cold, where
+VDD was 1.10 V at 43 us and rising by about 1 mV/us (`signoff run` of the front end's configuration in the
+tree of commit 1b7aafb). Start-up and the first command are locked rows, so the one-finger replicas came
+back, with the shield and the tuned tank kept, and the rectifier's notch current stays pending with the
+attempts in doc/rectifier.md. A bias margin that tracks the swing (below threshold only when the carrier
+drops) would keep both.

@@ -4,11 +4,10 @@ The rectifier is three cross-coupled differential-drive cells stacked in DC seri
 and vdd. Every switch pair has its own MIM gate couplers from the coil, so that the coil's swing drives
 each gate around a DC bias instead of around the switch's source. The bias of each pair comes from a
 five-diode Dickson pump of native devices on the coil, referenced to the pair's source and clamped by a
-diode-connected replica of the switch that is sixteen fingers wide. The replica carries the pump's current
-at a sixteenth of the density of one finger, so the bias sits below the switch's threshold by a margin that
-follows the threshold over process and temperature (NMOS 0.42 to 0.60 V, PMOS 0.43 to 0.75 V at 100 nA/um
-from ff_hot to ss_cold). The 0.30 V single-ended swing at drive 1 turns the switch on in its half cycle and
-off in the other, and near each zero crossing and in a notch the pair conducts little. The pumps need no
+diode-connected replica of one finger of the switch, so the bias sits at the switch's threshold and
+follows it over process and temperature (NMOS 0.42 to 0.60 V, PMOS 0.43 to 0.75 V at 100 nA/um from
+ff_hot to ss_cold). The 0.30 V single-ended swing at drive 1 turns the switch on in its half cycle and
+off in the other. The pumps need no
 stage output, so every cell gets its bias from the first cycles of a cold start, and without a carrier
 every pair rests on its own source.
 
@@ -19,7 +18,7 @@ every pair rests on its own source.
 | Input couplers | 60 x 60 um MIM, 7.2 pF | 17 mV more VDD at 0.50 V than 4.4 pF |
 | Gate couplers | 32 x 32 and 52 x 52 um MIM | 94% of the coil's swing reached the gates of twice these switches |
 | Bias pumps | five nfet_03v3_nvt 2/0.9 diodes, four 32 fF MIM | smaller capacitors let the bias fall with the swing |
-| Replicas | 40/0.15 in 8 fingers, diode-connected | bias below threshold, see the table of attempts below |
+| Replicas | 2.5/0.15, one finger, diode-connected | bias at threshold; wider replicas lost start-up at ss_cold (below) |
 | Stage capacitors | 50 x 50 um MIM, 5.1 pF | ripple of each cell |
 
 The figures for the switches and couplers come from scratch runs of the rectifier alone at 40 uA, 0.50 V
@@ -32,6 +31,20 @@ ring, so the plates' capacitance to ground ends on tapped metal rather than on t
 whose resistance would dissipate at the carrier. The extraction gives 0.91 pF from each coil terminal to
 vss, and the tank capacitor (two halves of 25.75 x 25.75 um) is tuned with it.
 
+The shield was added after a record of the substrate's loss. Magic extracts capacitance only, so the
+unshielded plates appeared as 0.358 pF from each coil terminal to an ideal vss. The record put a resistor
+in series with each of those two capacitors in a copy of the merged extraction and ran supply_low at ff_hot
+(`signoff sim` on the tree of commit 51746ce, outside CI):
+
+| Series resistance (Ohm) | VDD (V) | Swing (V) | Drift over the last 1000 cycles (mV) |
+|---|---|---|---|
+| 0 | 1.3288 | 0.5583 | 0.03 |
+| 50 | 1.2987 | 0.5469 | 0.07 |
+| 100 | 1.2816 | 0.5387 | 0.72 |
+| 200 | 1.2172 | 0.5169 | 3.28, still falling |
+
+50 Ohm cost 30 mV, so the substrate under the plates could not be left to chance.
+
 ## Bias margin and reverse conduction
 
 You can read the rectifier's own current out of VDD as i(vrect_sense) in every bench that includes the
@@ -42,23 +55,27 @@ pump capacitors and replicas changed.
 
 | Pump capacitors | Replica | Mean notch current, drive 1 (uA) | VDD at 0.50 V, budget bench (V) |
 |---|---|---|---|
-| 4 x 4 um | 2.5 um, 1 finger (previous cell) | 13.3 | 1.186 |
+| 4 x 4 um | 2.5 um, 1 finger (this cell, unshielded) | 13.3 | 1.186 |
 | 2 x 2 um | 10 um | 2.90 | not run |
 | 2 x 2 um | 20 um | 1.95 | 0.860 |
 | 4 x 4 um | 20 um | 4.08 | 1.123 |
 | 4 x 4 um | 10 um | not run | 1.152 |
-| 4 x 4 um | 40 um (this cell) | 2.39 | 1.066 |
+| 4 x 4 um | 40 um | 2.39 | 1.066 |
 
 Smaller pump capacitors save pump power, but the pump's current then falls with the swing and takes the
 bias down with it, so they cost far more at a 0.50 V swing than a wider replica does. The 40 um replica
-was kept as the best balance between the notch current and the output at low swing.
+met the notch-current row at drive 1 at every corner (1.84, 0.41 and 2.45 uA at tt, ss_cold and ff_hot), but
+the whole circuit from cold with the 0.97 nF reservoir never reached 1.2 V at ss_cold (1.10 V at 43 us) and
+supply_low fell to 1.232 V there (`signoff run` of the front end's configuration on the tree of commit
+1b7aafb). Start-up is a locked row, so the drawn cell keeps the one-finger replica, and its current out of
+VDD in a notch stays on the pending list. The figures below are those of the 40 um replica.
 
 At drive 1 and tt the efficiency bench reads 57.2% (load power over the core's input), and the rectifier
-delivers 58.5% of the core's input into VDD, against 36.4% and 42.1% for the previous cell (`signoff sim`
-of the pce deck on each tree, the previous cell's run still rising by 7.0 mV over its last 1000 cycles and
+delivers 58.5% of the core's input into VDD, against 36.4% and 42.1% for the one-finger replica (`signoff sim`
+of the pce deck on each tree, the one-finger replica's run still rising by 7.0 mV over its last 1000 cycles and
 this one by 0.16 mV). The recalibrated drive 1 needs an EMF of 0.105 V against 0.1131 V.
 
-On the drawn cell at the recalibrated drive 1 and tt, the rectifier draws a mean of 1.93 uA from VDD through
+With the 40 um replica at its recalibrated drive 1 and tt, the rectifier draws a mean of 1.93 uA from VDD through
 the notch, VDD falls at 0.052 V/us over the notch's first 0.2 us, and its lowest value in the notch is
 1.288 V (scratch copy of the notch bench with i(vrect_sense) measured).
 
@@ -69,7 +86,7 @@ The budget bench drives the rectifier alone from an ideal differential source (2
 drawn cell with the previous one (one-finger replicas, no shield), whose figures come from `signoff sim`
 of rectifier_budget on the tree of commit 67bea31.
 
-| Swing (V) | Corner | Previous cell (V) | This cell (V) | Run |
+| Swing (V) | Corner | One-finger replica, unshielded (V) | 40 um replica, shielded (V) | Run |
 |---|---|---|---|---|
 | 0.50 | tt | 1.185 | 1.074 | `signoff sim` of rectifier_budget |
 | 0.50 | tt, from cold, 12,000 cycles | 1.186 | 1.076 | scratch copy with warm=0 |
@@ -81,10 +98,10 @@ below threshold and a 0.25 V gate swing turns the switches on less. From the war
 cell settles to the same VDD at tt (1.074 and 1.076 V, drift 0.63 and -0.20 mV over the last 1000 cycles),
 so it has one operating point there.
 
-## Records of the previous cell
+## Records without the shield
 
-The sections below were recorded on the previous cell (one-finger replicas, no shield) and were not run
-again on this one.
+The sections below were recorded on the same cell before the shield was drawn and the tank tuned again, and
+were not run again since.
 
 ### One operating point
 
