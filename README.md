@@ -32,45 +32,46 @@ script (layout/core.py), and the front end simulates both from their extracted l
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit dabdb32. The limiter and the
+The figures below come from the clean-clone run of `.ci/run` on commit c58c03c. The limiter and the
 rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers merged), the
-other blocks from their schematics. Nothing here is signed off yet: signoff/pending lists what is open,
-with reasons.
+other blocks from their schematics, and the model's figures from the model fitted at each corner. Nothing
+here is signed off yet: signoff/pending lists what is open, with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.474 V | 1.367 V | 1.328 V |
-| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.601 V | | |
-| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.684 V | 1.760 V | 1.568 V |
-| Start-up from cold, whole circuit | at most 30 us | 6.83 us | 14.91 us | 6.64 us |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.465 V | 1.335 V | 1.392 V |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.598 V |  |  |
+| Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.682 V | 1.758 V | 1.566 V |
+| Start-up from cold, whole circuit | at most 30 us | 10.14 us | 22.92 us | 9.61 us |
 | First command, whole circuit | 1 pulse | 1 | 1 | 1 |
-| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.141 us | 3.087 us | 3.155 us |
-| Backscatter depth | at least 30% | 63.2% | 58.5% | 52.9% |
+| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.104 us | 2.965 us | 3.080 us |
+| Backscatter depth | at least 30% | 55.8% | 45.7% | 43.0% |
+| Model VDD against the transistors at 0.6 V input | at most 60 mV | 10.3 mV | 8.7 mV | 9.0 mV |
+| Model divider error (project row) | at most 0.3% | 0.251% | 0.263% | 0.252% |
+| Quiescent current at 1.5 V | at most 3 uA | 1.154 uA |  |  |
+| Limiter phase margin | at least 45 degrees | 64.6 | 60.1 | 70.1 |
+| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 914.3 MHz |  |  |
+| Conversion efficiency (stretch) | at least 35% | 38.5% |  |  |
 | Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 1 and 1 | 1 and 1 |
-| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.097 and 2.991 us | 3.404 and 2.975 us | 3.141 and 2.984 us |
-| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.171% | 0.183% | 0.173% |
-| Quiescent current at 1.5 V | at most 3 uA | 1.154 uA | | |
-| Limiter phase margin, worst of 10 uA, 300 uA and 3 mA | at least 45 degrees | 51.7 | 48.2 | 56.8 |
-| Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 71.2 mV | 26.9 to 73.3 mV | 36.9 to 81.6 mV |
+| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.105 and 3.013 | 3.319 and 3.014 | 3.121 and 3.003 |
+| Lowest VDD in the notch, drive 1 and drive 4 (project row) | at least 1.2 V | 1.277 and 1.399 | 1.175 and 1.382 | 1.191 and 1.300 |
+| Rectifier's current out of VDD in the notch, drive 1 and drive 4 (project row) | at most 4 uA | 16.30 and 18.98 | 6.81 and 64.29 | 15.96 and 2.83 |
+| Notch average residual, drive 1 and drive 4 (project row) | at most 15 mV | 3.48 and 5.16 | 0.04 and 5.44 | 7.66 and 11.03 |
+| Notch supply drift, drive 1 and drive 4 (project row) | at most 5 mV | 0.25 and 0.28 | 1.42 and 0.21 | 2.31 and 0.59 |
+| Test pin against VDD/4, worst of 30 samples | at most 1% | 0.201% | 0.213% | 0.203% |
 | Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
-| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 924.4 MHz | | |
-| Drawn rectifier alone from an ideal 0.50 V swing (its configuration's row) | at least 1.25 V | 1.186 V (open) | 1.197 V (open) | 1.153 V (open) |
-| Conversion efficiency (stretch) | at least 35% | 37.3% (1) | | |
-| VDD at 0.5 V input, 40 uA (stretch) | at least 1.2 V | 1.2007 V | | |
+| Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 71.2 mV | 26.9 to 73.3 mV | 36.9 to 81.6 mV |
 
-(1) That CI run read 65.0%, because the bench's load sense also carried the receiver's inverter
-(doc/failures.md). The figure here is from `signoff sim` of pce at tt on the tree of commit ad73668 with
-that fixed, which also gives 40.0 uA for the new row pce_load_current.
-
-Every row of the specification that the transistor-level benches judge is met at every corner, and so is
-the stretch row at 0.5 V input, by 0.7 mV. The rectifier biases each switch pair from a small pump on the
-coil, clamped at the switch's own threshold by a replica (doc/rectifier.md). It still misses the
-architecture's 1.25 V budget from an ideal 0.50 V swing, but the tank delivers 0.553 V at ss_cold and
-0.558 V at ff_hot at drive 1, which leaves the supply at least 0.128 V above its limit. The drawn rectifier
-and limiter pass DRC, LVS and their layout faults in their own configurations. doc/failures.md records the
-design failures met on the way, doc/design_review.rst the review, doc/cpu.md the integration checks and CI
-times, doc/crossings.md the crossings and the critical coupling, and doc/rectifier.md the rectifier's output
-against swing, its one operating point from cold and from above, and the shift from schematic to extraction.
+Every locked row that the transistor-level benches judge is met at every corner, and the model agrees with
+the transistors within the specification's 60 mV. Three of the project's own rows are open. The rectifier
+still draws current out of VDD through a notch, because its switch pairs stay biased at threshold while the
+gate couplers hold the bias, so the lowest VDD in a drive-1 notch falls below 1.2 V at ss_cold and ff_hot
+even with the 0.97 nF reservoir. A wider bias replica removed that current but did not start the supply from
+cold at ss_cold (doc/rectifier.md, doc/failures.md). The stretch row at 0.5 V input is not measured, because
+the calibration did not find that level. The coil-side plates of the rectifier sit over a grounded shield,
+so the extracted capacitance to ground is real. doc/model.md describes the model and its records,
+doc/failures.md the design failures, doc/design_review.rst the review, doc/cpu.md the integration checks and
+CI times, doc/crossings.md the crossings, and doc/rectifier.md the rectifier's attempts and records.
 
 ## Getting started
 
@@ -82,7 +83,8 @@ make frontend   # builds the controller and runs the whole circuit from cold at 
 make test       # runs the measurement tests, then the whole sign-off, then prints signoff/pending
 ```
 
-`make calibrate` finds the two drive levels again after a change to the rectifier or the tank and
+`make model` runs the model's records outside CI (the dynamic-range sweep, the six-symbol decode and the
+reply's limits at each corner) and rewrites doc/model.md and doc/model_sweep.png. `make calibrate` finds the two drive levels again after a change to the rectifier or the tank and
 rewrites benches/drive.spice. `make build` also extracts the drawn rectifier with Magic and merges its
 parallel fingers into build/merged/rectifier.spice, the netlist that the benches simulate. `make layout` draws the rectifier and the limiter into build/gds, and
 `make pictures` redraws doc/layout_rectifier.png and doc/layout_limiter.png from them. Two records run
@@ -124,6 +126,7 @@ and the controller in reset.
 | top/ | frontend_core (every analog block) and salvage_frontend (with the controller and pull-downs) |
 | rtl/ | The test-mode controller |
 | benches/ | One ngspice deck a figure group, the link model and the generated drive levels |
+| model/ | The model of errors and noise, its fits, its sign-off bench and its records |
 | measure/ | Pulse, PIE and efficiency measurements, run as the benches' post scripts |
 | scripts/ | Synthesis, netlisting of the controller, drive calibration and the well-junction models |
 | layout/ | The layout script of the drawn core and its picture script |

@@ -113,6 +113,30 @@ The sign-off run of the main configuration on the tree of commit e102d91, beside
 the same eight cores, took 51.7 minutes of wall time and 288 CPU-minutes, with supply_low and supply_min at
 23,000 cycles.
 
+## Checks after the reservoir and modulator changes
+
+With the 0.97 nF reservoir and the narrower modulator switch, the notch bench's lowest VDD had not converged
+at a twentieth of a period. The runs below are `signoff sim` of the notch deck with `--at steps=...` on a
+snapshot of the tree of commit 51746ce with the new reservoir, modulator and bench starts, on the unshielded
+rectifier. A tenth of the supply floor's margin is 7.5 mV at tt.
+
+| Corner, drive | Setting | Lowest VDD (V) | Width (us) | CPU (s) |
+|---|---|---|---|---|
+| tt, 1 | trapezoidal, T/20 | 1.2753 | 3.082 | 255 |
+| tt, 1 | trapezoidal, T/40 | 1.2859 | 3.110 | 402 |
+| tt, 1 | trapezoidal, T/80 | 1.2851 | 3.0885 | 725 |
+| ss_cold, 1 | trapezoidal, T/20 | 1.1817 | 3.303 | 237 |
+| ss_cold, 1 | trapezoidal, T/40 | 1.2101 | 3.224 | 406 |
+| ff_hot, 1 | trapezoidal, T/20 | 1.1564 | 3.106 | 235 |
+| ff_hot, 1 | trapezoidal, T/40 | 1.1374 | 3.152 | 395 |
+
+The T/20 runs at tt and ss_cold had two 4 um modulator fingers instead of the two 5 um ones of the others,
+which differ only in the switch's off-state capacitance on the tank. A fortieth moved the lowest VDD by 0.8 mV and the width by 22 ns when halved at tt, so the
+notch bench now runs at a fortieth, at about 400 s a run against 250 s. The backscatter bench at ff_hot read
+a depth of 40.2% at a fortieth and 40.4% at an 80th, against a tenth of margin of 1.0 points. The model
+bench's transistor run at tt read 1.4721 V at a fortieth and 1.4732 V at an 80th (the model's error 4.1 and
+2.9 mV), on the tree of commit 51746ce with the model's files added.
+
 ## Test-pin bench
 
 The test-pin bench shifts its code with three clock cycles whose edges are ramps with a breakpoint every
@@ -124,6 +148,12 @@ samples at ss_cold then took 9.0 CPU-minutes (`signoff sim` of the bench), again
 commit 36c3859.
 
 ## CI time
+
+The clean-clone run of `.ci/run` on commit c58c03c, on the eight-core machine, took 2331 s of wall time
+(38.9 minutes) and 14,263 s of user plus 143 s of system CPU time (240 CPU-minutes) for `make test`, with the
+model bench and its fault, the 0.97 nF reservoir and the notch at a fortieth of a period. Its main
+configuration's rows took 1920 s of wall time. The model's records (`make model`) ran beside it at low
+priority. Both the 30-minute aim and the 150 CPU-minutes are missed, so ci_duration stays pending.
 
 The clean-clone run of `.ci/run` on commit dabdb32, on the eight-core machine, passed (SIGNOFF OPEN for the
 front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 1454 s of wall time
