@@ -82,14 +82,16 @@ build/crossings/critical.log: build records/records.toml records/supply_low_crit
 	done
 	@mv $@.part $@
 
-# six PIE symbols at drive 1 from cold, at ss_cold and ff_hot, outside CI
+# six PIE symbols at drive 1 from cold, at ss_cold and ff_hot at once, outside CI
 pie_stream: build
 	@mkdir -p build/records
 	@printf 'include = "records/records.toml"\n' > build/records/pie.toml
-	@for corner in ss_cold ff_hot; do \
+	@pids=""; for corner in ss_cold ff_hot; do \
 	    signoff sim build/records/pie.toml pie_stream --corner $$corner --out build/records/pie_$$corner \
-	        2>&1 | tee build/records/pie_stream_$$corner.log; \
-	done
+	        > build/records/pie_stream_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	cat build/records/pie_stream_ss_cold.log build/records/pie_stream_ff_hot.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -122,4 +124,4 @@ clean:
 # corner, written into doc/model.md and doc/model_sweep.png
 .PHONY: model
 model: build
-	$(PYTHON) -m model.records
+	$(PYTHON) -m model.records --workers 3

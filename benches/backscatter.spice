@@ -7,7 +7,7 @@ backscatter depth at drive 1
 
 * settled supply and envelope at each corner, told apart by the corner's supply setting
 .param low_corner={vdd < 1.3} high_corner={vdd > 1.7}
-.param vdd_start={low_corner ? 1.34 : (high_corner ? 1.38 : 1.47)}
+.param vdd_start={low_corner ? 1.38 : (high_corner ? 1.36 : 1.47)}
 .param env_start={low_corner ? 0.31 : (high_corner ? 0.43 : 0.45)}
 .param high={vdd_start}
 

@@ -6,7 +6,7 @@ one reader notch at drive {drive}
 
 * settled supply and envelope at each corner, told apart by the corner's supply setting
 .param low_corner={vdd < 1.3} high_corner={vdd > 1.7}
-.param vdd_start={drive > 2 ? (low_corner ? 1.76 : (high_corner ? 1.57 : 1.68)) : (low_corner ? 1.34 : (high_corner ? 1.38 : 1.47))}
+.param vdd_start={drive > 2 ? (low_corner ? 1.76 : (high_corner ? 1.57 : 1.68)) : (low_corner ? 1.38 : (high_corner ? 1.36 : 1.47))}
 .param env_start={drive > 2 ? (low_corner ? 0.69 : (high_corner ? 0.60 : 0.65)) : (low_corner ? 0.31 : (high_corner ? 0.43 : 0.45))}
 
 * carrier on over 20 cycles, notch of depth 0.8 with 50% points at 10 us and 13 us and 0.3 us edges

@@ -7,8 +7,8 @@
 * not have. The halves were sized by calculation for 922 MHz with an earlier bias replica, and the whole
 * core with the present one resonates at 914.3 MHz at tt (tank_tune in the clean-clone CI run of commit
 * c58c03c), so the tank must be tuned again.
-xtune_p coil_p coil_n sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
-xtune_n coil_n coil_p sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+xtune_p coil_p coil_n sky130_fd_pr__cap_mim_m3_1 w=25.42 l=25.42
+xtune_n coil_n coil_p sky130_fd_pr__cap_mim_m3_1 w=25.42 l=25.42
 
 * coil common-mode bias
 * About 200 kOhm a side, far above the few hundred Ohms of the loaded tank, and the only DC path of the coil.

@@ -31,6 +31,11 @@ PIE_SEED = 1
 BACKSCATTER_RATES = [40e3, 160e3, 640e3]
 REPLY_BITS = 16
 VDD_FLOOR = 1.2
+# the agreement run from cold, from its own start and from above, long enough for the rectifier's gate
+# biases to settle from cold (about 9 us of time constant, doc/model.md)
+START_CORNERS = ["tt"]
+START_VOLTS = [0.0, 1.40, 1.70]
+START_CYCLES = 48000
 MARKER = "## Records"
 
 CONFIG = """include = "signoff/salvage_frontend.toml"
@@ -80,6 +85,15 @@ def transistor_point(folder, input_v, emf1, start):
                              stand_in=False)
     return {"input_v": input_v, "vdd_v": figures["core_vdd_v"], "drift_mv": figures["core_drift_mv"],
             "run": f"build/model/{folder.relative_to(WORK)}/points/{name}.sp"}
+
+
+def start_point(folder, emf1, vdd_start):
+    """The agreement run with its stand-in reservoir, from one start, for START_CYCLES cycles."""
+    runner = bench.Runner(folder / "starts", folder / "header.spice", folder / "cells.spice")
+    name = f"core_from_{vdd_start * 1000:.0f}mv"
+    figures = bench.run_core(runner, emf1, cycles=START_CYCLES, vdd_start=vdd_start, name=name, stand_in=True)
+    return {"vdd_start": vdd_start, "vdd_v": figures["core_vdd_v"], "drift_mv": figures["core_drift_mv"],
+            "run": f"build/model/{folder.relative_to(WORK)}/starts/{name}.sp"}
 
 
 def pie_deck(swing, notch_swing, vdd, noise_v, seed):
@@ -215,6 +229,15 @@ def records_text(results, failures, command):
         for point in result.get("points", []):
             lines.append(f"| {corner} | {point['input_v']:.2f} | {point['model_v']:.4f} | {point['vdd_v']:.4f} | "
                          f"{point['drift_mv']:.2f} | {point['run']} |")
+    lines += ["", "### Start from cold and from above", "",
+              f"The agreement run of the model bench (whole core at drive 1 and 40 uA, 20 pF stand-in reservoir) "
+              f"from cold, from its own start and from above, each for {START_CYCLES} cycles. The drift is VDD's "
+              "change over the last 1000 cycles.", "",
+              "| Corner | Start (V) | VDD (V) | Drift (mV) | Run |", "|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for point in result.get("starts", []):
+            lines.append(f"| {corner} | {point['vdd_start']:.2f} | {point['vdd_v']:.4f} | {point['drift_mv']:.2f} | "
+                         f"{point['run']} |")
     lines += ["", "### Six-symbol decode", "",
               "The symbols 0 1 0 1 1 0 follow a delimiter at a Tari of 6.25 us. The envelope detector and "
               "slicer are simulated on the model's tank swing and VDD, and seeded noise at the estimated "
@@ -283,6 +306,11 @@ def corner_records(corner, skip_points):
         if "failure" in record:
             result["failures"].append(f"{corner}, PIE at {record['input_v']} V: {record['failure']}")
 
+    # the agreement run from cold and from above, beside the transistor points
+    result["starts"] = []
+    starts = ThreadPoolExecutor(max_workers=len(START_VOLTS)) if corner in START_CORNERS and not skip_points else None
+    start_jobs = [starts.submit(start_point, folder, emf1, volts) for volts in START_VOLTS] if starts else []
+
     # run the transistor points
     result["points"] = []
     if not skip_points:
@@ -294,6 +322,13 @@ def corner_records(corner, skip_points):
                 result["points"].append(point)
             except ModelError as error:
                 result["failures"].append(f"{corner}, transistors at {input_v} V: {error}")
+    for volts, job in zip(START_VOLTS, start_jobs):
+        try:
+            result["starts"].append(job.result())
+        except ModelError as error:
+            result["failures"].append(f"{corner}, start from {volts} V: {error}")
+    if starts:
+        starts.shutdown()
     log(f"{corner} done in {time.time() - started:.0f} s")
     return corner, result
 

@@ -147,8 +147,8 @@ def main():
 
     # find both levels, one search on each core, each run starting near its settled supply
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(solve, "drive1", 0.600, 0.1131, 0.1134, 1.47)
-        lowest = pool.submit(solve, "drive_min", 0.500, 0.0911, 0.0914, 1.20)
+        first = pool.submit(solve, "drive1", 0.600, 0.1090, 0.1130, 1.47)
+        lowest = pool.submit(solve, "drive_min", 0.500, 0.0870, 0.0910, 1.20)
         emf1, swing1, vdd1 = first.result()
         try:
             emf_min, swing_min, vdd_min = lowest.result()

@@ -487,3 +487,11 @@ tree of commit 1b7aafb). Start-up and the first command are locked rows, so the 
 back, with the shield and the tuned tank kept, and the rectifier's notch current stays pending with the
 attempts in doc/rectifier.md. A bias margin that tracks the swing (below threshold only when the carrier
 drops) would keep both.
+
+**The tank was tuned for a bias replica that was then removed.** The tank capacitor's halves (25.75 um square)
+were sized by calculation with the 40 um replicas on the tank. With the one-finger replicas restored the
+whole core resonated at 914.3 MHz at tt, 0.8% below the carrier (tank_tune in the clean-clone CI run of commit
+c58c03c), and drive 1 had been calibrated on that detuned tank. The halves are now 25.42 um square, sized from
+the measured tank capacitance (4.1223 pF, to be scaled by (914.34/922)^2), and tank_tune reads 921.72 MHz at
+tt (`signoff sim` of tank_tune). `make calibrate` then found emf1 = 0.11370 V (swing 0.6019 V, VDD 1.4739 V,
+drift 1.62 mV), against 0.11447 V on the detuned tank.
