@@ -27,6 +27,10 @@ rreply reply mod_in 50
 
 * Start the supply and the envelope near their settled values at drive 1, as the notch bench does. The
 * reply starts 1.5 us in, and the bench prints VDD's drift over the 1000 cycles before it.
+* Start the gate biases lower at ff_hot, where they settle about 0.1 V below the typical starts. From the
+* typical starts the ff_hot stack conducts backwards until its biases settle, and VDD dips by 50 mV and
+* takes about 9 us to recover.
+.param bias_n={high_corner ? 0.47 : 0.55} bias_p={high_corner ? 0.53 : 0.65}
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options reltol=1e-3 klu bypass=1 num_threads=1

@@ -30,6 +30,7 @@ rmod mod_drv mod_in 50
 * The envelope's input couplers start uncharged, and at sf_cold they pull env_det 0.11 V down for about
 * 2.5 us, which holds demod_out low (crossing run). The bench's post script therefore counts pulses from
 * 6 us on, 4 us before the notch. The whole-circuit run from cold counts from its start.
+.param bias_n=0.55 bias_p=0.65
 .include benches/rectifier_start.spice
 .ic v(xcore.env_det)={env_start} v(xcore.xslc.avg)={env_start}
 .options reltol=1e-3 klu bypass=1 num_threads=1

@@ -10,6 +10,7 @@ iload vdd 0 40u
 vmod mod_drv 0 0
 rmod mod_drv mod_in 50
 
+.param bias_n=0.55 bias_p=0.65
 .include benches/rectifier_start.spice
 .options method=trap reltol=1e-3 klu bypass=1 num_threads=1
 .save v(vdd) v(coil_p) v(coil_n)

@@ -71,6 +71,16 @@ def link_parameters():
             "coil_f": value(r"^ccoil\s+\S+\s+\S+\s+(\S+)")}
 
 
+def fit_divider(runner, corner_vdd):
+    """The divider's DC error into the test mux and the sigma of its ratio from the kit's mismatch."""
+    output = runner.run("divider_error", "divider_error.spice", {"vdd_level": corner_vdd})
+    ratios = fit.read_figures(output, ["divider_ratio", "pin_ratio"], "divider_error")
+    units, tap = divider_units(runner.netlist.read_text())
+    ideal = sum(unit[0] for unit in units[tap:]) / sum(unit[0] for unit in units)
+    return {"systematic": abs(ratios["pin_ratio"] / ideal - 1),
+            "sigma": divider_sigma(units, kit_mismatch(runner.header.read_text()), tap), "units": len(units)}
+
+
 def drive_one():
     match = re.search(r"^\.param\s+emf1\s*=\s*(\S+)", (ROOT / "benches" / "drive.spice").read_text(), re.M)
     if not match:
@@ -194,7 +204,6 @@ def core_instance():
 
 def fit_blocks(runner, corner_vdd, grid):
     """Every block run and fit; returns the model's parameters."""
-    netlist_text = runner.netlist.read_text()
     parameters = {"link": link_parameters()}
 
     # fit the limiter and take the other blocks' supply current
@@ -228,13 +237,7 @@ def fit_blocks(runner, corner_vdd, grid):
     parameters["reservoir_f"] = fit.read_figures(output, ["reservoir_f"], "reservoir_ac")["reservoir_f"]
     output = runner.run("detector_noise", "detector_noise.spice", {"vdd_level": 1.5})
     parameters["detector_noise_v"] = fit.read_figures(output, ["env_noise_v"], "detector_noise")["env_noise_v"]
-    output = runner.run("divider_error", "divider_error.spice", {"vdd_level": corner_vdd})
-    ratios = fit.read_figures(output, ["divider_ratio", "pin_ratio"], "divider_error")
-    units, tap = divider_units(netlist_text)
-    ideal = sum(unit[0] for unit in units[tap:]) / sum(unit[0] for unit in units)
-    parameters["divider"] = {"systematic": abs(ratios["pin_ratio"] / ideal - 1),
-                             "sigma": divider_sigma(units, kit_mismatch(runner.header.read_text()), tap),
-                             "units": len(units)}
+    parameters["divider"] = fit_divider(runner, corner_vdd)
 
     # fit the rectifier from held loads at each amplitude
     groups = []
@@ -277,6 +280,7 @@ def run_core(runner, level, load=LOAD_A, cycles=CORE_CYCLES, vdd_start=CORE_STAR
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the model at one corner and compare it with the transistors.")
     parser.add_argument("--records", action="store_true", help="fit on the wide grid of swings and skip the core run")
+    parser.add_argument("--divider", action="store_true", help="the divider's error alone")
     args = parser.parse_args(argv)
 
     try:
@@ -288,6 +292,18 @@ def main(argv=None):
     except KeyError as error:
         print(f"model: {error.args[0]} is not set; run the bench through signoff", file=sys.stderr)
         return 1
+
+    # divider error alone, for its row and its fault
+    if args.divider:
+        try:
+            divider = fit_divider(Runner(folder, header, netlist), corner_vdd)
+        except ModelError as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        log("the divider error is its DC error plus three sigma from the kit's mismatch coefficient")
+        print(f"divider_error_pct = {100 * (divider['systematic'] + 3 * divider['sigma']):.6g}")
+        print(f"divider_sigma_pct = {100 * divider['sigma']:.6g}")
+        return 0
 
     log(f"fitting at {corner} in {folder}")
     try:
@@ -309,7 +325,6 @@ def main(argv=None):
 
     # print the figures, each once
     rectifier = parameters["rectifier"]
-    divider = parameters["divider"]
     operating = frontend.tank_admittance(predicted["swing_v"], predicted["current_a"])
     rest = frontend.tank.admittance(predicted["swing_v"])
     figures = {}
@@ -333,14 +348,11 @@ def main(argv=None):
     figures["limiter_slope_mv"] = parameters["limiter"]["slope_v"] * 1000
     figures["limiter_series_ohm"] = parameters["limiter"]["series_ohm"]
     figures["limiter_fit_residual_mv"] = parameters["limiter_residual_v"] * 1000
-    figures["divider_error_pct"] = 100 * (divider["systematic"] + 3 * divider["sigma"])
-    figures["divider_sigma_pct"] = 100 * divider["sigma"]
     figures["reservoir_pf"] = parameters["reservoir_f"] * 1e12
     figures["detector_noise_estimate_uv"] = parameters["detector_noise_v"] * 1e6
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     log("the detector noise is an estimate from .noise at rest, because ngspice has no periodic noise analysis")
-    log("the divider error is its DC error plus three sigma from the kit's mismatch coefficient")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

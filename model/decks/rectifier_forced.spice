@@ -22,6 +22,7 @@ xcore coil_p coil_n vdd 0 model_rectifier
 vforce vdd 0 pwl(0 {load1} {t1} {load1} {t1+ramp} {load2} {t2} {load2} {t2+ramp} {load3}
 + {t3} {load3} {t3+ramp} {load4} {t4} {load4} {t4+ramp} {load5})
 
+.param bias_n=0.55 bias_p=0.65
 .include benches/rectifier_start.spice
 .options method=trap reltol=1e-3 klu bypass=1 num_threads=1
 .save v(coil_p) v(coil_n) i(vin_p) i(vin_n) i(vforce) v(vdd)

@@ -495,3 +495,17 @@ c58c03c), and drive 1 had been calibrated on that detuned tank. The halves are n
 the measured tank capacitance (4.1223 pF, to be scaled by (914.34/922)^2), and tank_tune reads 921.72 MHz at
 tt (`signoff sim` of tank_tune). `make calibrate` then found emf1 = 0.11370 V (swing 0.6019 V, VDD 1.4739 V,
 drift 1.62 mV), against 0.11447 V on the detuned tank.
+
+**The reply bench at ff_hot started from biases that were not its own.** With the supply started at each
+corner's settled value, VDD still drifted by 11.99 mV over the 1000 cycles before the reply at ff_hot, against
+0.13 and 4.06 mV at tt and ss_cold (`signoff run` of the front end's configuration on the tree of commit
+570ba5b). A run of the notch deck at ff_hot that printed the rectifier's bias nodes showed why: from the
+typical bias starts (0.55 and 0.65 V) the p biases settle about 0.1 V lower, the stack conducts backwards
+meanwhile, and VDD dips from 1.360 to 1.309 V in the first microsecond and needs about 9 us to come back
+(scratch copy of the notch deck at ff_hot). Starting the reply 3 us in instead of 1.5 us still read 11.5 mV
+(`signoff sim` of backscatter at ff_hot with `--at start=3u --at cycles=14293`). Starting every corner from
+its own biases as read at 2 us in that run (0.60 and 0.75 V at ss_cold, 0.56 and 0.68 V at tt, 0.47 and 0.53
+V at ff_hot) met the bound at ff_hot (2.88 mV) but read 6.75 mV at tt and 7.74 mV at ss_cold, because those
+biases were still moving at 2 us (`signoff sim` of backscatter at each corner). The bench now starts ff_hot
+alone from 0.47 and 0.53 V and the other corners from the typical starts. The deck that includes
+benches/rectifier_start.spice now sets bias_n and bias_p itself.

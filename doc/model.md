@@ -121,10 +121,13 @@ The bench prints these figures:
 | rectifier_swingN_v, rectifier_vocN_v, rectifier_routN_ohm, rectifier_driftN_mv | Rectifier fit at each swing, Rout taken at 40 uA |
 | rectifier_input_pf, tank_rest_pf, loaded_q | Tank at the model's operating point |
 | limiter_knee_v, limiter_knee_ua, limiter_slope_mv, limiter_series_ohm, limiter_fit_residual_mv | Limiter law |
-| divider_error_pct, divider_sigma_pct | Divider error and the sigma of its ratio |
 | reservoir_pf | Reservoir capacitance |
 | detector_noise_estimate_uv | Detector noise, an estimate from .noise |
 | cpu_s | CPU time of the bench's simulations |
+
+The divider's error is printed by a bench of its own, model_divider (`python3 -m model.bench --divider`),
+which runs the divider_error deck alone and prints divider_error_pct and divider_sigma_pct. Its row and the
+planted divider fault then rerun one operating point at each corner instead of the whole fit.
 
 ## Running it
 
@@ -137,7 +140,7 @@ below, which are too long for CI.
 
 ## Records
 
-The records below were made by the recipe of `make model` (`python3 -m model.records --workers 1`) on the tree of commit 51746ce with the model files added. It fits the model at each corner through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and reads the parameters that it writes into its run folder under build/model. The transistor points use the same header and netlist, with the reservoir of the netlist itself (560 pF at tt). Each transistor point starts at the model's VDD and runs 3000 cycles, so the ff_hot point at 0.6 V, with 23.7 mV of drift, has not settled.
+The records below were made by `make model`, which fits the model at each corner through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and reads the parameters that it writes into its run folder under build/model. The transistor points use the same header and netlist, with the reservoir of the netlist itself.
 
 ### Dynamic range
 
@@ -145,15 +148,25 @@ VDD at 40 uA from 0.45 V to 4.8 V of input is drawn in doc/model_sweep.png, with
 
 | Corner | Input (V) | Model VDD (V) | Transistor VDD (V) | Drift (mV) | Transistor run |
 |---|---|---|---|---|---|
-| tt | 0.60 | 1.4676 | 1.4690 | 3.07 | build/model/tt/spec/model_records/tt/points/core_600mv.sp |
-| tt | 2.40 | 1.6915 | 1.6796 | -0.06 | build/model/tt/spec/model_records/tt/points/core_2400mv.sp |
-| tt | 4.80 | 1.7109 | 1.7063 | -0.10 | build/model/tt/spec/model_records/tt/points/core_4800mv.sp |
-| ss_cold | 0.60 | 1.3597 | 1.3713 | 3.29 | build/model/ss_cold/spec/model_records/ss_cold/points/core_600mv.sp |
-| ss_cold | 2.40 | 1.7681 | 1.7569 | -0.18 | build/model/ss_cold/spec/model_records/ss_cold/points/core_2400mv.sp |
-| ss_cold | 4.80 | 1.7863 | 1.7800 | -0.76 | build/model/ss_cold/spec/model_records/ss_cold/points/core_4800mv.sp |
-| ff_hot | 0.60 | 1.3013 | 1.2934 | 23.73 | build/model/ff_hot/spec/model_records/ff_hot/points/core_600mv.sp |
-| ff_hot | 2.40 | 1.5761 | 1.5641 | 0.00 | build/model/ff_hot/spec/model_records/ff_hot/points/core_2400mv.sp |
-| ff_hot | 4.80 | 1.5986 | 1.5952 | -0.28 | build/model/ff_hot/spec/model_records/ff_hot/points/core_4800mv.sp |
+| tt | 0.60 | 1.4719 | 1.4708 | 1.50 | build/model/tt/spec/model_records/tt/points/core_600mv.sp |
+| tt | 2.40 | 1.6916 | 1.6794 | -0.26 | build/model/tt/spec/model_records/tt/points/core_2400mv.sp |
+| tt | 4.80 | 1.7111 | 1.7067 | -0.03 | build/model/tt/spec/model_records/tt/points/core_4800mv.sp |
+| ss_cold | 0.60 | 1.3720 | 1.3811 | 2.94 | build/model/ss_cold/spec/model_records/ss_cold/points/core_600mv.sp |
+| ss_cold | 2.40 | 1.7683 | 1.7566 | -0.70 | build/model/ss_cold/spec/model_records/ss_cold/points/core_2400mv.sp |
+| ss_cold | 4.80 | 1.7865 | 1.7804 | -0.44 | build/model/ss_cold/spec/model_records/ss_cold/points/core_4800mv.sp |
+| ff_hot | 0.60 | 1.3351 | 1.3169 | 14.83 | build/model/ff_hot/spec/model_records/ff_hot/points/core_600mv.sp |
+| ff_hot | 2.40 | 1.5764 | 1.5637 | -0.12 | build/model/ff_hot/spec/model_records/ff_hot/points/core_2400mv.sp |
+| ff_hot | 4.80 | 1.5988 | 1.5959 | 0.21 | build/model/ff_hot/spec/model_records/ff_hot/points/core_4800mv.sp |
+
+### Start from cold and from above
+
+The agreement run of the model bench (whole core at drive 1 and 40 uA, 20 pF stand-in reservoir) from cold, from its own start and from above, each for 48000 cycles. The drift is VDD's change over the last 1000 cycles.
+
+| Corner | Start (V) | VDD (V) | Drift (mV) | Run |
+|---|---|---|---|---|
+| tt | 0.00 | 1.4760 | 0.07 | build/model/tt/spec/model_records/tt/starts/core_from_0mv.sp |
+| tt | 1.40 | 1.4766 | -0.00 | build/model/tt/spec/model_records/tt/starts/core_from_1400mv.sp |
+| tt | 1.70 | 1.4768 | -0.03 | build/model/tt/spec/model_records/tt/starts/core_from_1700mv.sp |
 
 ### Six-symbol decode
 
@@ -161,8 +174,8 @@ The symbols 0 1 0 1 1 0 follow a delimiter at a Tari of 6.25 us. The envelope de
 
 | Corner | Input (V) | Swing (V) | Notch swing (V) | VDD (V) | Noise, estimate (uV rms) | Bits | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 0.6 | 0.606 | 0.151 | 1.468 | 179 | 010110 | build/model/tt/spec/model_records/tt/pie_600mv/pie.sp |
-| tt | 2.4 | 0.943 | 0.541 | 1.692 | 179 | 010110 | build/model/tt/spec/model_records/tt/pie_2400mv/pie.sp |
+| tt | 0.6 | 0.608 | 0.152 | 1.472 | 179 | 010110 | build/model/tt/spec/model_records/tt/pie_600mv/pie.sp |
+| tt | 2.4 | 0.944 | 0.542 | 1.692 | 179 | 010110 | build/model/tt/spec/model_records/tt/pie_2400mv/pie.sp |
 
 ### Reply limits
 
@@ -170,9 +183,9 @@ The longest on-time is the modulator on-time at drive 1 after which VDD, from it
 
 | Corner | Longest on-time (us) | Reply input at 40 kHz (V) | Reply input at 160 kHz (V) | Reply input at 640 kHz (V) |
 |---|---|---|---|---|
-| tt | 3.70 | 3.28 | 3.25 | 0.58 |
-| ss_cold | 2.49 | 3.11 | 0.73 | 0.64 |
-| ff_hot | 1.23 | 3.44 | 3.44 | 0.65 |
+| tt | 6.49 | 1.37 | 0.62 | 0.57 |
+| ss_cold | 4.32 | 1.32 | 0.67 | 0.62 |
+| ff_hot | 3.06 | 1.32 | 0.73 | 0.62 |
 
 ### Failures
 
