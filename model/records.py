@@ -32,7 +32,7 @@ BACKSCATTER_RATES = [40e3, 160e3, 640e3]
 REPLY_BITS = 16
 VDD_FLOOR = 1.2
 # the agreement run from cold, from its own start and from above, long enough for the rectifier's gate
-# biases to settle from cold (about 9 us of time constant, doc/model.md)
+# biases to settle from cold (a time constant of roughly 9 us)
 START_CORNERS = ["tt"]
 START_VOLTS = [0.0, 1.40, 1.70]
 START_CYCLES = 48000
@@ -213,12 +213,23 @@ def sweep_picture(curves, points):
     plt.close(figure)
 
 
-def records_text(results, failures, command):
+def tree():
+    """The commit of the tree, and whether its files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                             text=True).stdout.strip()
+    if not head:
+        return "a tree outside git"
+    return f"the tree of commit {head}" + (" with uncommitted changes" if changed else "")
+
+
+def records_text(results, failures, command, source):
     lines = [MARKER, "",
-             f"The records below were made by `{command}`, which fits the model at each corner through "
-             "`signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and "
-             "reads the parameters that it writes into its run folder under build/model. The transistor "
-             "points use the same header and netlist, with the reservoir of the netlist itself.", ""]
+             f"The records below were made by `{command}` on {source}, which fits the model at each corner "
+             "through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) "
+             "and reads the parameters that it writes into its run folder under build/model. The transistor "
+             f"points use the same header and netlist, with the reservoir of the netlist itself, and each runs "
+             f"{POINT_CYCLES} cycles from the model's VDD.", ""]
 
     lines += ["### Dynamic range", "",
               "VDD at 40 uA from 0.45 V to 4.8 V of input is drawn in doc/model_sweep.png, with the model as "
@@ -229,6 +240,12 @@ def records_text(results, failures, command):
         for point in result.get("points", []):
             lines.append(f"| {corner} | {point['input_v']:.2f} | {point['model_v']:.4f} | {point['vdd_v']:.4f} | "
                          f"{point['drift_mv']:.2f} | {point['run']} |")
+    unsettled = [f"{corner} at {point['input_v']:.2f} V ({point['drift_mv']:.1f} mV)"
+                 for corner, result in results.items() for point in result.get("points", [])
+                 if abs(point["drift_mv"]) > 5.0]
+    if unsettled:
+        lines += ["", "These points drifted by more than 5 mV over their last 1000 cycles and had not settled: "
+                  + ", ".join(unsettled) + "."]
     lines += ["", "### Start from cold and from above", "",
               f"The agreement run of the model bench (whole core at drive 1 and 40 uA, 20 pF stand-in reservoir) "
               f"from cold, from its own start and from above, each for {START_CYCLES} cycles. The drift is VDD's "
@@ -342,6 +359,7 @@ def main(argv=None):
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "records.toml").write_text(CONFIG)
     command = "make model"
+    source = tree()
 
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
@@ -363,7 +381,7 @@ def main(argv=None):
         log(f"wrote {PICTURE.relative_to(ROOT)}")
     text = DOC.read_text()
     head = text.split(MARKER)[0].rstrip() + "\n\n"
-    DOC.write_text(head + records_text(results, failures, command))
+    DOC.write_text(head + records_text(results, failures, command, source))
     log(f"wrote the records into {DOC.relative_to(ROOT)}")
     for failure in failures:
         log(f"failure: {failure}")

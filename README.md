@@ -89,7 +89,7 @@ rewrites benches/drive.spice. `make build` also extracts the drawn rectifier wit
 parallel fingers into build/merged/rectifier.spice, the netlist that the benches simulate. `make layout` draws the rectifier and the limiter into build/gds, and
 `make pictures` redraws doc/layout_rectifier.png and doc/layout_limiter.png from them. Two records run
 outside CI: `make crossings` runs the blocks' benches at the crossings of the specification's ranges
-(doc/crossings.md), and `make pie_stream` runs six PIE symbols at drive 1 and ss_cold from cold.
+(doc/crossings.md), and `make pie_stream` runs six PIE symbols at drive 1 from cold at ss_cold and ff_hot.
 
 The project needs these tools: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, a Python
 with the klayout module (named by PYTHON_EXE), Python 3 with numpy, scipy and pytest, and `signoff`, the

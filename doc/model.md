@@ -96,14 +96,20 @@ reservoir, because the rectifier's gate biases, not the reservoir, then set how 
 VDD is the mean of the last 100 of 5000 cycles, and the drift is its change from the first 100 of the
 last 1000.
 
-The transistor reading counts only when its drift is at most 5 mV. On the tree of commit 51746ce, with
-the model files added, `signoff sim` of the bench in a scratch configuration gave:
+The transistor reading counts only when its drift is at most 5 mV. The `signoff run` of the front end's
+configuration on the tree of commit 570ba5b (tuned tank, 0.97 nF reservoir, shielded rectifier) gave:
 
 | Corner | Model VDD (V) | Transistor VDD (V) | Error (mV) | Drift (mV) | Model swing (V) | Transistor swing (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4763 | 1.4721 | 4.1 | 1.59 | 0.6080 | 0.6071 | 292 |
-| ss_cold | 1.3709 | 1.3633 | 7.5 | 4.36 | 0.5611 | 0.5572 | 317 |
-| ff_hot | 1.3149 | 1.3343 | 19.4 | 1.06 | 0.5587 | 0.5660 | 281 |
+| tt | 1.4809 | 1.4744 | 6.5 | 1.35 | 0.6098 | 0.6078 | 334 |
+| ss_cold | 1.3825 | 1.3765 | 6.0 | 4.63 | 0.5655 | 0.5617 | 324 |
+| ff_hot | 1.3502 | 1.3662 | 16.0 | 1.37 | 0.5723 | 0.5785 | 330 |
+
+The same run from cold, from 1.40 V and from 1.70 V settles to one VDD within 0.8 mV at tt when it is long
+enough (Start from cold and from above, under Records). The 5000-cycle run starts at 1.40 V, because from cold
+the gate biases settle with a time constant of roughly 9 us (estimated from the drift of a cold run on the
+tree of commit 51746ce, 3.4 mV a thousand cycles at 12,000 cycles, about 30 mV short of its end), so a cold
+run needs tens of thousands of cycles.
 
 At ff_hot the tank sits above resonance, where the model's swing is most sensitive to its capacitance. In
 earlier scratch runs of the bench at ff_hot the fitted tank read 0.02 pF less than the whole core's own
@@ -140,7 +146,7 @@ below, which are too long for CI.
 
 ## Records
 
-The records below were made by `make model`, which fits the model at each corner through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and reads the parameters that it writes into its run folder under build/model. The transistor points use the same header and netlist, with the reservoir of the netlist itself.
+The records below were made by `make model` on the tree of commit 570ba5b, which fits the model at each corner through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and reads the parameters that it writes into its run folder under build/model. The transistor points use the same header and netlist, with the reservoir of the netlist itself, and each runs 3000 cycles from the model's VDD.
 
 ### Dynamic range
 
@@ -157,6 +163,8 @@ VDD at 40 uA from 0.45 V to 4.8 V of input is drawn in doc/model_sweep.png, with
 | ff_hot | 0.60 | 1.3351 | 1.3169 | 14.83 | build/model/ff_hot/spec/model_records/ff_hot/points/core_600mv.sp |
 | ff_hot | 2.40 | 1.5764 | 1.5637 | -0.12 | build/model/ff_hot/spec/model_records/ff_hot/points/core_2400mv.sp |
 | ff_hot | 4.80 | 1.5988 | 1.5959 | 0.21 | build/model/ff_hot/spec/model_records/ff_hot/points/core_4800mv.sp |
+
+These points drifted by more than 5 mV over their last 1000 cycles and had not settled: ff_hot at 0.60 V (14.8 mV).
 
 ### Start from cold and from above
 
