@@ -234,7 +234,7 @@ After the rectifier and limiter were drawn and the corners closed, the cells, pa
 flow and records were read again with the specification, beside the waveforms of the clean-clone CI run of
 commit 337c1a4 and a split of the core's input power by block in scratch copies of the efficiency bench.
 No row judged V11 to V15 then, so every row passed. The figures now come from the clean-clone CI run of
-commit c58c03c unless another run is named.
+commit 70417c7 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +253,8 @@ commit c58c03c unless another run is named.
      - Five attempts with wider bias replicas and smaller pump capacitors (doc/rectifier.md). A replica
        sixteen fingers wide cut the current to 1.84, 0.41 and 2.45 uA at drive 1, but the whole circuit
        then did not start from cold at ss_cold (doc/failures.md), so the one-finger replica stays.
-     - notch_rectifier_current at both drives and every corner, pending: 16.3, 6.81 and 15.96 uA at drive 1 and 18.98, 64.29 and 2.83 uA at drive 4 (tt, ss_cold, ff_hot)
-       against 4 uA.
+     - notch_rectifier_current at both drives and every corner, pending: 16.79, 8.09 and 14.66 uA at
+       drive 1 and 16.79, 57.25 and 8.65 uA at drive 4 (tt, ss_cold, ff_hot) against 4 uA.
    * - V12
      - VDD left the 1.2 V floor in every notch (1.138, 1.093 and 1.015 V at drive 1), and 560 pF was too
        small at ss_cold and ff_hot even without V11.
@@ -262,18 +262,21 @@ commit c58c03c unless another run is named.
      - A thin-oxide varactor (cap_var_lvt, 13 x 12.5 um) under every MIM unit of the reservoir adds about
        409 pF, for about 0.97 nF at tt. An nfet gate capacitor was tried first and drew a false 23 uA under
        the benches' device bypass (doc/failures.md).
-     - notch_supply_floor at both drives and every corner, pending where the rectifier's own current
-       remains: 1.277, 1.175 and 1.191 at drive 1 and 1.399, 1.382 and 1.300 at drive 4 V. Start-up from cold: 10.14, 22.92 and 9.61 us against 30 us. The six-symbol
-       stream was not run on the final circuit.
+     - notch_supply_floor at both drives and every corner, pending at ff_hot and drive 1 where the
+       rectifier's own current remains: 1.286, 1.221 and 1.166 V at drive 1 and 1.405, 1.399 and 1.283 V
+       at drive 4. Start-up from cold: 9.85, 18.06 and 10.03 us against 30 us. The six-symbol stream from
+       cold decodes 0 1 0 1 1 0 at ss_cold and ff_hot, and its lowest VDD is 1.122 and 1.086 V (make
+       pie_stream on the tree of commit 570ba5b).
    * - V13
      - The backscatter bench started at 1.2 V, below the settled supply, and one FM0 data-1 bit at 160 kHz
        took VDD to 0.834, 0.804 and 0.640 V.
      - The depth was read on a supply outside its range, and a reply starves the supply
-     - The bench starts from each corner's settled supply and envelope and prints its drift before the
-       reply. The modulator switch is two 5 um fingers instead of eight 4 um ones, for about 40% at the
+     - The bench starts from each corner's settled supply, envelope and, at ff_hot, gate biases, and its
+       drift before the reply is bounded by backscatter_settled (doc/failures.md). The modulator switch is two 5 um fingers instead of eight 4 um ones, for about 40% at the
        shallowest corner. The model gives the reply's limits (doc/model.md).
-     - backscatter_depth at every corner: 55.8, 45.7 and 43.0 %. vdd_min_v through the whole-bit reply:
-       1.080, 0.975 and 0.907 V, so a reply at drive 1 still takes VDD below 1.2 V.
+     - backscatter_depth at every corner: 56.4, 50.5 and 44.2 %. backscatter_settled: 0.13, 4.06 and
+       2.88 mV. vdd_min_v through the whole-bit reply: 1.086, 1.026 and 0.914 V, so a reply at drive 1
+       still takes VDD below 1.2 V. The model's reply limits are in doc/model.md.
    * - V14
      - The extraction put 0.358 pF from each coil terminal on an ideal vss, through substrate tapped only in
        the centre column, so the substrate's loss at 922 MHz was in no simulation.
@@ -281,7 +284,8 @@ commit c58c03c unless another run is named.
      - A record with resistance in series with those capacitors cost 30 mV at 50 Ohm at ff_hot
        (doc/rectifier.md), so metal 1 strips joined by a p+ tap ring now lie under the coil-side plates.
        The extraction gives 0.91 pF to that ground, and the tank was tuned and drive 1 calibrated again.
-     - supply_at_low_input at every corner: 1.465, 1.335 and 1.392 V. tank_resonance: 914.3, below its row's 917.4 (pending: the tank was sized by calculation for the 40 um replicas) MHz.
+     - supply_at_low_input at every corner: 1.474, 1.382 and 1.362 V. tank_resonance: 921.9 MHz, after
+       the tank's halves were resized from its measured capacitance (doc/failures.md).
    * - V15
      - The rectifier's own efficiency had halved (37.5%, 38.2% settled), because the switch cells conducted
        backwards near every zero crossing with their pairs at threshold and the twelve bias pumps took a
@@ -290,7 +294,7 @@ commit c58c03c unless another run is named.
      - The efficiency bench starts near its settled point, prints its drift and the rectifier's own output
        power beside the core's input. The 40 um replica reached 57.2% at tt (doc/rectifier.md) but was not
        kept (V11).
-     - conversion_efficiency at tt: 38.5 %; pce_settled: 0.73 mV.
+     - conversion_efficiency at tt: 37.8 %; pce_settled: 1.53 mV.
    * - V16
      - notch_average_settled had been raised from 15 to 40 mV and notch_supply_settled from 5 to 20 mV after
        runs missed them.
@@ -298,4 +302,4 @@ commit c58c03c unless another run is named.
      - Both bounds are back at 15 and 5 mV. The notch bench starts its supply and envelope near each
        corner's settled values, and runs at a fortieth of a period, because at a twentieth the lowest VDD
        moved by 11 to 28 mV when the step was halved.
-     - notch_average_settled: at most 11.0 mV. notch_supply_settled: at most 2.31 mV.
+     - notch_average_settled: at most 11.74 mV. notch_supply_settled: at most 2.13 mV.

@@ -32,46 +32,49 @@ script (layout/core.py), and the front end simulates both from their extracted l
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit c58c03c. The limiter and the
+The figures below come from the clean-clone run of `.ci/run` on commit 70417c7. The limiter and the
 rectifier are simulated from their extracted layouts (the rectifier with its parallel fingers merged), the
 other blocks from their schematics, and the model's figures from the model fitted at each corner. Nothing
 here is signed off yet: signoff/pending lists what is open, with reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.465 V | 1.335 V | 1.392 V |
-| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.598 V |  |  |
+| VDD at 0.6 V input, 40 uA | at least 1.2 V | 1.474 V | 1.382 V | 1.362 V |
+| Swing at drive 1 (project row) | 0.594 to 0.606 V | 0.602 V |  |  |
 | Peak VDD at 2.4 V input, 5 uA, from cold | at most 1.95 V | 1.682 V | 1.758 V | 1.566 V |
-| Start-up from cold, whole circuit | at most 30 us | 10.14 us | 22.92 us | 9.61 us |
+| Start-up from cold, whole circuit | at most 30 us | 9.85 us | 18.06 us | 10.03 us |
 | First command, whole circuit | 1 pulse | 1 | 1 | 1 |
-| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.104 us | 2.965 us | 3.080 us |
-| Backscatter depth | at least 30% | 55.8% | 45.7% | 43.0% |
-| Model VDD against the transistors at 0.6 V input | at most 60 mV | 10.3 mV | 8.7 mV | 9.0 mV |
+| Notch pulse width, whole circuit (project row) | 2.25 to 3.75 us | 3.104 us | 3.062 us | 3.096 us |
+| Backscatter depth | at least 30% | 56.4% | 50.5% | 44.2% |
+| Supply drift before the reply (project row) | at most 5 mV | 0.13 mV | 4.06 mV | 2.88 mV |
+| Model VDD against the transistors at 0.6 V input | at most 60 mV | 6.5 mV | 6.0 mV | 16.0 mV |
 | Model divider error (project row) | at most 0.3% | 0.251% | 0.263% | 0.252% |
+| Model transistor run drift (project row) | at most 5 mV | 1.35 mV | 4.62 mV | 1.37 mV |
 | Quiescent current at 1.5 V | at most 3 uA | 1.154 uA |  |  |
 | Limiter phase margin | at least 45 degrees | 64.6 | 60.1 | 70.1 |
-| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 914.3 MHz |  |  |
-| Conversion efficiency (stretch) | at least 35% | 38.5% |  |  |
+| Tank resonance on the whole core (project row) | 917.4 to 926.6 MHz | 921.9 MHz |  |  |
+| Conversion efficiency (stretch) | at least 35% | 37.8% |  |  |
 | Notch pulses, drive 1 and drive 4 | 1 pulse | 1 and 1 | 1 and 1 | 1 and 1 |
-| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.105 and 3.013 | 3.319 and 3.014 | 3.121 and 3.003 |
-| Lowest VDD in the notch, drive 1 and drive 4 (project row) | at least 1.2 V | 1.277 and 1.399 | 1.175 and 1.382 | 1.191 and 1.300 |
-| Rectifier's current out of VDD in the notch, drive 1 and drive 4 (project row) | at most 4 uA | 16.30 and 18.98 | 6.81 and 64.29 | 15.96 and 2.83 |
-| Notch average residual, drive 1 and drive 4 (project row) | at most 15 mV | 3.48 and 5.16 | 0.04 and 5.44 | 7.66 and 11.03 |
-| Notch supply drift, drive 1 and drive 4 (project row) | at most 5 mV | 0.25 and 0.28 | 1.42 and 0.21 | 2.31 and 0.59 |
+| Notch pulse width, drive 1 and drive 4 | 2.25 to 3.75 us | 3.093 and 3.026 | 3.239 and 3.011 | 3.147 and 2.992 |
+| Lowest VDD in the notch, drive 1 and drive 4 (project row) | at least 1.2 V | 1.286 and 1.405 | 1.221 and 1.399 | 1.166 and 1.283 |
+| Rectifier's current out of VDD in the notch, drive 1 and drive 4 (project row) | at most 4 uA | 16.79 and 16.79 | 8.09 and 57.25 | 14.66 and 8.65 |
+| Notch average residual, drive 1 and drive 4 (project row) | at most 15 mV | 1.58 and 8.84 | 11.40 and 4.27 | 11.74 and 6.01 |
+| Notch supply drift, drive 1 and drive 4 (project row) | at most 5 mV | 0.48 and 0.24 | 1.37 and 0.07 | 2.12 and 0.32 |
 | Test pin against VDD/4, worst of 30 samples | at most 1% | 0.201% | 0.213% | 0.203% |
 | Limiter clamp at 3 mA, 30 samples (project row) | at most 1.90 V | 1.741 V | 1.817 V | 1.628 V |
 | Slicer trip point below its average, 30 samples (project row) | 10 to 95 mV | 23.5 to 71.2 mV | 26.9 to 73.3 mV | 36.9 to 81.6 mV |
 
 Every locked row that the transistor-level benches judge is met at every corner, and the model agrees with
-the transistors within the specification's 60 mV. Three of the project's own rows are open. The rectifier
+the transistors within the specification's 60 mV. Three of the project's own rows are open: the drawn
+rectifier's budget from an ideal source, and the two notch rows below. The rectifier
 still draws current out of VDD through a notch, because its switch pairs stay biased at threshold while the
-gate couplers hold the bias, so the lowest VDD in a drive-1 notch falls below 1.2 V at ss_cold and ff_hot
-even with the 0.97 nF reservoir. A wider bias replica removed that current but did not start the supply from
-cold at ss_cold (doc/rectifier.md, doc/failures.md). The stretch row at 0.5 V input is not measured, because
-the calibration did not find that level. The coil-side plates of the rectifier sit over a grounded shield,
-so the extracted capacitance to ground is real. doc/model.md describes the model and its records,
-doc/failures.md the design failures, doc/design_review.rst the review, doc/cpu.md the integration checks and
-CI times, doc/crossings.md the crossings, and doc/rectifier.md the rectifier's attempts and records.
+gate couplers hold the bias, so the lowest VDD in a drive-1 notch falls below 1.2 V at ff_hot even with the
+0.97 nF reservoir. A wider bias replica removed that current but did not start the supply from cold at
+ss_cold (doc/rectifier.md, doc/failures.md). The stretch row at 0.5 V input is not measured, because the
+calibration did not find that level. doc/model.md describes the model and its records (the dynamic range,
+the six-symbol decode and the reply's limits), doc/failures.md the design failures, doc/design_review.rst the
+review, doc/cpu.md the integration checks and CI times, doc/crossings.md the crossings, and doc/rectifier.md
+the rectifier's attempts and records.
 
 ## Getting started
 

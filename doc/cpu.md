@@ -137,6 +137,21 @@ a depth of 40.2% at a fortieth and 40.4% at an 80th, against a tenth of margin o
 bench's transistor run at tt read 1.4721 V at a fortieth and 1.4732 V at an 80th (the model's error 4.1 and
 2.9 mV), on the tree of commit 51746ce with the model's files added.
 
+## Reply bench's drift
+
+The reply bench's drift before the reply (backscatter_settled) was checked at ff_hot, its worst corner in
+the CI run, by halving the step (`signoff sim` of backscatter at ff_hot with `--at steps=80`, on the tree of
+commit 70417c7). A tenth of the row's margin is 0.21 mV.
+
+| Setting | VDD at the reply's start (V) | Drift (mV) | Depth (%) |
+|---|---|---|---|
+| trapezoidal, T/40 | 1.3498 | 2.884 | 44.22 |
+| trapezoidal, T/80 | 1.3483 | 3.954 | 43.97 |
+
+The depth moved by 0.25 points, well inside a tenth of its margin, but the drift moved by 1.07 mV, five
+times a tenth of its margin, so that figure has not converged at a fortieth and stays on the pending list
+(backscatter_settled_step). Both readings are under the 5 mV bound.
+
 ## Test-pin bench
 
 The test-pin bench shifts its code with three clock cycles whose edges are ramps with a breakpoint every
@@ -148,6 +163,27 @@ samples at ss_cold then took 9.0 CPU-minutes (`signoff sim` of the bench), again
 commit 36c3859.
 
 ## CI time
+
+The clean-clone run of `.ci/run` on commit 70417c7, on the eight-core machine, passed (SIGNOFF OPEN for the
+front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 1859 s of wall time
+(31.0 minutes) and 12,623 s of user plus 124 s of system CPU time (212 CPU-minutes). Summed from each run's
+deck to its log, the main configuration's benches took:
+
+| Bench | Runs | Seconds | Share |
+|---|---|---|---|
+| frontend | 3 | 2976 | 24% |
+| notch | 6 | 2954 | 23% |
+| supply_low | 3 | 1790 | 14% |
+| testpin | 90 | 1230 | 10% |
+| backscatter | 3 | 1148 | 9% |
+| model | 3 | 1036 | 8% |
+| supply_high | 3 | 862 | 7% |
+| tank_tune, pce, limiter_clamp, slicer_offset and the carrier-free benches | | 633 | 5% |
+
+The divider's fault now reruns the model_divider bench, one operating point a corner (3 s in all), instead
+of the whole model bench, which took about 15 CPU-minutes in the run of commit c58c03c. Both the 30-minute
+aim and the 150 CPU-minutes are still missed, so ci_duration stays pending. A two-core machine would need
+about 110 minutes, inside the two-hour limit.
 
 The clean-clone run of `.ci/run` on commit c58c03c, on the eight-core machine, took 2331 s of wall time
 (38.9 minutes) and 14,263 s of user plus 143 s of system CPU time (240 CPU-minutes) for `make test`, with the
