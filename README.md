@@ -121,6 +121,14 @@ them to its control register. Bits [2:1] select the test pin source (00 off, 01 
 gate, 11 off) and bit 0 forces the modulator on. With the pads floating, the pull-downs hold test_en low
 and the controller in reset.
 
+The controller has a self-checking Icarus testbench around its own reference model
+(benches/logic/controller_bench.sv, run by scripts/logic_bench.sh). It applies every code, back-to-back
+frames, frames cut short by test_en, clocks in reset and data moving up to 50 ns from the clock edge, and
+prints the vectors and mismatches that logic_bench_vectors and logic_bench_mismatches hold. The reset test
+(benches/logic/controller_reset.sv) counts unknown output bits at power-up, after test_en falls in a frame
+and with test_clk running in reset, on the RTL and on the synthesised netlist with the kit's cell models,
+and logic_reset_unknowns holds the worse count at zero.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -128,7 +136,7 @@ and the controller in reset.
 | cells/ | One leaf block a file |
 | top/ | frontend_core (every analog block) and salvage_frontend (with the controller and pull-downs) |
 | rtl/ | The test-mode controller |
-| benches/ | One ngspice deck a figure group, the link model and the generated drive levels |
+| benches/ | One ngspice deck a figure group, the link model, the generated drive levels and the controller's Icarus benches |
 | model/ | The model of errors and noise, its fits, its sign-off bench and its records |
 | measure/ | Pulse, PIE and efficiency measurements, run as the benches' post scripts |
 | scripts/ | Synthesis, netlisting of the controller, drive calibration and the well-junction models |
