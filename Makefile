@@ -122,6 +122,14 @@ clean:
 
 # model records outside CI: the dynamic-range sweep, the six-symbol decode and the reply limits at each
 # corner, written into doc/model.md and doc/model_sweep.png
+# the controller through the stock OpenROAD flow, and its picture
+.PHONY: logic_flow controller_picture
+logic_flow:
+	$(PYTHON) scripts/logic_flow.py
+
+controller_picture: logic_flow
+	$(PYTHON_EXE) scripts/controller_picture.py
+
 .PHONY: model
 model: build
 	$(PYTHON) -m model.records --workers 3

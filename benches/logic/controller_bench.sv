@@ -4,8 +4,9 @@
 
 module controller_bench;
 
-    // The flow times test_clk at 1 MHz with 50 ns setup and 50 ns hold at the pads, so test_data and
-    // test_en move only from 50 ns after a rising edge to 50 ns before the next one.
+    // The tester changes test_data and test_en after the falling edge of the 1 MHz test_clk, where the
+    // flow times them. The bench moves them anywhere from 50 ns after a rising edge to 50 ns before the
+    // next one, a wider window that still leaves 50 ns of setup and hold at the flip-flops.
     localparam int PERIOD_NS = 1000;
     localparam int HIGH_NS = 500;
     localparam int SETUP_NS = 50;

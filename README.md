@@ -94,8 +94,9 @@ parallel fingers into build/merged/rectifier.spice, the netlist that the benches
 outside CI: `make crossings` runs the blocks' benches at the crossings of the specification's ranges
 (doc/crossings.md), and `make pie_stream` runs six PIE symbols at drive 1 from cold at ss_cold and ff_hot.
 
-The project needs these tools: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, a Python
-with the klayout module (named by PYTHON_EXE), Python 3 with numpy, scipy and pytest, and `signoff`, the
+The project needs these tools: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, OpenROAD
+with the stock OpenROAD flow (named by FLOW_HOME), a Python with the klayout module (named by PYTHON_EXE),
+Python 3 with numpy, scipy and pytest, and `signoff`, the
 project's sign-off command. `signoff run signoff/salvage_frontend.toml` judges every row of the
 specification at every corner, and signoff/rectifier.toml and signoff/limiter.toml judge the drawn blocks
 (DRC, LVS and a row on the extracted block). Each prints a verdict as its last line. Only
@@ -128,6 +129,13 @@ prints the vectors and mismatches that logic_bench_vectors and logic_bench_misma
 (benches/logic/controller_reset.sv) counts unknown output bits at power-up, after test_en falls in a frame
 and with test_clk running in reset, on the RTL and on the synthesised netlist with the kit's cell models,
 and logic_reset_unknowns holds the worse count at zero.
+
+scripts/logic_flow.py takes the controller through the stock OpenROAD flow on sky130hd (flow/config.mk and
+flow/constraint.sdc: test_clk at 1 MHz, the tester's data launched on the falling edge, slow and fast
+Liberty corners with a 5% derate) and prints the router's violations and the worst setup and hold slack.
+The slow corner's Liberty is the kit's slowest, at 1.28 V and -40 C, so the slack covers the controller at
+1.28 V and above, not at the 1.2 V end of VDD. The flow's `make lvs` fails as installed and is not used.
+doc/controller_routed.png shows the routed block (`make controller_picture`).
 
 ## Layout of the repository
 
