@@ -147,10 +147,14 @@ commit 70417c7). A tenth of the row's margin is 0.21 mV.
 |---|---|---|---|
 | trapezoidal, T/40 | 1.3498 | 2.884 | 44.22 |
 | trapezoidal, T/80 | 1.3483 | 3.954 | 43.97 |
+| trapezoidal, T/160 | 1.3473 | 4.824 | 43.62 |
 
-The depth moved by 0.25 points, well inside a tenth of its margin, but the drift moved by 1.07 mV, five
-times a tenth of its margin, so that figure has not converged at a fortieth and stays on the pending list
-(backscatter_settled_step). Both readings are under the 5 mV bound.
+The depth moved by 0.25 and 0.36 points, well inside a tenth of its margin, but the drift grew by 1.07 and
+0.87 mV with each halving, several times a tenth of its margin, and is still growing at a 160th. That figure
+has not converged, its converged value may lie above the 5 mV bound, and it stays on the pending list
+(backscatter_settled_step). The VDD before the reply falls with the step at ff_hot, as the supply benches'
+figures do there (first table), so the reply bench's start at ff_hot lies a few millivolts above the supply
+that a finer step settles to.
 
 ## Test-pin bench
 
@@ -163,6 +167,15 @@ samples at ss_cold then took 9.0 CPU-minutes (`signoff sim` of the bench), again
 commit 36c3859.
 
 ## CI time
+
+The clean-clone run of `.ci/run` on commit bcd4046, which adds the controller's bench, reset test and flow and
+two planted faults, passed on the eight-core machine (SIGNOFF OPEN for the front end and the drawn rectifier,
+SIGNOFF PASS for the drawn limiter). `make test` took 2033 s of wall time (33.9 minutes) and 13,861 s of user
+plus 153 s of system CPU time (234 CPU-minutes). The benches' sum from deck to log was 13,851 s: frontend
+3374 s, notch 3013 s, supply_low 2029 s, backscatter 1357 s, testpin 1277 s, model 1114 s, supply_high 1005 s,
+and the flow 75 s, the controller's bench and reset test under a second each. The carrier benches, whose
+decks did not change from the run of commit 70417c7 below, took 5% to 18% longer, which is the spread of this
+machine's load noted under the earlier runs.
 
 The clean-clone run of `.ci/run` on commit 70417c7, on the eight-core machine, passed (SIGNOFF OPEN for the
 front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter). `make test` took 1859 s of wall time
