@@ -13,14 +13,14 @@ STYLE = [
 ]
 
 
-def picture(gds, png, width=1400):
+def picture(gds, png, width=1400, style=STYLE, margin=2.0):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.clear_layers()
-    for (layer, datatype), colour, stipple in STYLE:
+    for (layer, datatype), colour, stipple in style:
         props = lay.LayerPropertiesNode()
         props.source = "%d/%d" % (layer, datatype)
         props.fill_color = colour
@@ -29,7 +29,7 @@ def picture(gds, png, width=1400):
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
+    box = view.cellview(0).cell.dbbox().enlarged(margin, margin)
     height = int(width * box.height() / box.width())
     view.zoom_box(box)
     view.save_image(png, width, height)

@@ -2,7 +2,8 @@
 import os
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from pictures import picture  # noqa: E402
 
 GDS = "build/logic_flow/results/sky130hd/test_controller/base/6_final.gds"
 PNG = "doc/controller_routed.png"
@@ -15,34 +16,12 @@ STYLE = [
 ]
 
 
-def picture(gds, png, width=700):
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.clear_layers()
-    for (layer, datatype), colour, stipple in STYLE:
-        props = lay.LayerPropertiesNode()
-        props.source = "%d/%d" % (layer, datatype)
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = stipple
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
-    height = int(width * box.height() / box.width())
-    view.zoom_box(box)
-    view.save_image(png, width, height)
-
-
 def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else GDS
     if not os.path.exists(gds):
         print("controller_picture: no %s, run scripts/logic_flow.py first" % gds)
         sys.exit(1)
-    picture(gds, PNG)
+    picture(gds, PNG, width=700, style=STYLE, margin=1.0)
     print("controller_picture: wrote %s (%d kB)" % (PNG, os.path.getsize(PNG) // 1024))
 
 
