@@ -2,11 +2,10 @@
 .subckt tank_cap coil_p coil_n vss
 
 * tuning capacitor, two halves with opposite plates on each coil terminal
-* Each half is about 1.33 pF. Tuned with the drawn rectifier's extraction, whose coil-side bottom plates
+* Each half is about 1.31 pF. Tuned with the drawn rectifier's extraction, whose coil-side bottom plates
 * sit over a grounded shield and put about 0.9 pF from each coil terminal on vss that the schematic does
-* not have. The halves were sized by calculation for 922 MHz with an earlier bias replica, and the whole
-* core with the present one resonates at 914.3 MHz at tt (tank_tune in the clean-clone CI run of commit
-* c58c03c), so the tank must be tuned again.
+* not have. The halves are sized from the whole core's measured tank capacitance, and the core resonates at
+* 921.9 MHz at tt (tank_tune in the clean-clone CI run of commit 70417c7).
 xtune_p coil_p coil_n sky130_fd_pr__cap_mim_m3_1 w=25.42 l=25.42
 xtune_n coil_n coil_p sky130_fd_pr__cap_mim_m3_1 w=25.42 l=25.42
 
