@@ -20,7 +20,7 @@ models: build/models/kit_junctions.spice
 build/models/kit_junctions.spice: scripts/kit_junctions.py
 	$(PYTHON) scripts/kit_junctions.py $@
 
-logic: $(LOGIC)/test_controller.spice $(LOGIC)/test_controller_cosim.vvp
+logic: $(LOGIC)/test_controller.spice $(LOGIC)/test_controller_cosim.vvp $(LOGIC)/test_controller_routed.spice
 
 $(LOGIC)/test_controller.json: rtl/test_controller.sv scripts/synth.tcl
 	@mkdir -p $(LOGIC)
@@ -29,6 +29,15 @@ $(LOGIC)/test_controller.json: rtl/test_controller.sv scripts/synth.tcl
 
 $(LOGIC)/test_controller.spice: $(LOGIC)/test_controller.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $@ --flops-at-one $(LOGIC)/flops_at_one.spice
+
+# the routed controller with its junction areas and wire loads, for the benches without a carrier
+ROUTED := build/logic_flow/results/sky130hd/test_controller/base
+$(ROUTED)/6_final.spef: rtl/test_controller.sv flow/config.mk flow/constraint.sdc scripts/logic_flow.py
+	$(PYTHON) scripts/logic_flow.py
+
+$(LOGIC)/test_controller_routed.spice: $(ROUTED)/6_final.spef $(LOGIC)/test_controller.json scripts/logic_parasitics.py scripts/logic_spice.py
+	$(PYTHON) scripts/logic_parasitics.py $(ROUTED) $@ --ports-from $(LOGIC)/test_controller.json \
+	    --flops-at-one $(LOGIC)/flops_at_one_routed.spice
 
 $(LOGIC)/test_controller_cosim.vvp: rtl/test_controller.sv benches/cosim/test_controller_cosim.sv
 	@mkdir -p $(LOGIC)
@@ -124,8 +133,7 @@ clean:
 # corner, written into doc/model.md and doc/model_sweep.png
 # the controller through the stock OpenROAD flow, and its picture
 .PHONY: logic_flow controller_picture
-logic_flow:
-	$(PYTHON) scripts/logic_flow.py
+logic_flow: $(ROUTED)/6_final.spef
 
 controller_picture: logic_flow
 	$(PYTHON_EXE) scripts/controller_picture.py

@@ -2,8 +2,8 @@ controller outputs after power-up with the flip-flops started at 1
 .include benches/link.spice
 .include top/frontend_core.spice
 .include top/salvage_frontend.spice
-.include build/logic/test_controller.spice
-.include build/logic/flops_at_one.spice
+.include build/logic/test_controller_routed.spice
+.include build/logic/flops_at_one_routed.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply ramped from 0 through 1 kOhm into the reservoir, pads floating

@@ -2,7 +2,7 @@ quiescent supply current, no carrier
 .include benches/link.spice
 .include top/frontend_core.spice
 .include top/salvage_frontend.spice
-.include build/logic/test_controller.spice
+.include build/logic/test_controller_routed.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * tester forces the vdd pad, ramped to the corner VDD and then held

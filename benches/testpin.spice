@@ -2,7 +2,7 @@ test pin against VDD/4, VDD forced by the tester
 .include benches/link.spice
 .include top/frontend_core.spice
 .include top/salvage_frontend.spice
-.include build/logic/test_controller.spice
+.include build/logic/test_controller_routed.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * tester: force and sense at the vdd pad, 10 pF on the test pin

@@ -509,3 +509,11 @@ V at ff_hot) met the bound at ff_hot (2.88 mV) but read 6.75 mV at tt and 7.74 m
 biases were still moving at 2 us (`signoff sim` of backscatter at each corner). The bench now starts ff_hot
 alone from 0.47 and 0.53 V and the other corners from the typical starts. The deck that includes
 benches/rectifier_start.spice now sets bias_n and bias_p itself.
+
+**The routed controller's ports came in the flow's order.** The first netlist of the routed controller with
+its parasitics (scripts/logic_parasitics.py) took its port order from the flow's Verilog, which lists the
+ports alphabetically, while the parent cell connects them in the RTL's order. Outputs then drove inputs:
+test_pin_error read 96.5% at tt, with sel_div at 0.42 V, and the power-up outputs sat at 0.42 to 0.53 V
+(`signoff sim` of testpin and powerup at tt). The script now takes the port order from the synthesised
+netlist and fails when the two port sets differ. With that fix test_pin_error reads at most 0.201% at tt,
+quiescent_current 1.154 uA and every output starts low (`signoff sim` of the three benches at tt).
