@@ -129,8 +129,6 @@ test: build pytest
 clean:
 	rm -rf build
 
-# model records outside CI: the dynamic-range sweep, the six-symbol decode and the reply limits at each
-# corner, written into doc/model.md and doc/model_sweep.png
 # the controller through the stock OpenROAD flow, and its picture
 .PHONY: logic_flow controller_picture
 logic_flow: $(ROUTED)/6_final.spef
@@ -138,6 +136,15 @@ logic_flow: $(ROUTED)/6_final.spef
 controller_picture: logic_flow
 	$(PYTHON_EXE) scripts/controller_picture.py
 
+# the datasheet's curves and tables from a finished sign-off run and the records; RUN_NAME names that run
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME, the run that build/signoff holds"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/salvage_frontend --records build/records
+	$(PYTHON) scripts/datasheet_tables.py --run build/signoff --run-name "$(RUN_NAME)"
+
+# model records outside CI: the dynamic-range sweep, the six-symbol decode and the reply limits at each
+# corner, written into doc/model.md and doc/model_sweep.png
 .PHONY: model
 model: build
 	$(PYTHON) -m model.records --workers 3

@@ -303,3 +303,77 @@ commit 70417c7 unless another run is named.
        corner's settled values, and runs at a fortieth of a period, because at a twentieth the lowest VDD
        moved by 11 to 28 mV when the step was halved.
      - notch_average_settled: at most 11.74 mV. notch_supply_settled: at most 2.13 mV.
+
+Review of the controller's flow and the datasheet
+-------------------------------------------------
+
+After the controller was taken through the stock OpenROAD flow and the carrier-free benches were moved to
+its routed netlist, the RTL, the flow's configuration and reports, the routed netlist with its parasitics,
+the three benches that simulate it and the waveforms of the whole-circuit run were read again with the
+specification. The figures come from the clean-clone CI run of commit c5efea3 unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the figure now
+   * - V17
+     - The flow writes the routed controller's ports in alphabetical order, and the parent cell connects
+       them in the RTL's order. With that order the outputs drove the inputs: test_pin_error read 96.5% at
+       tt with sel_div at 0.42 V (`signoff sim` of testpin).
+     - The test pin would read nothing that the tester selects
+     - scripts/logic_parasitics.py takes the port order from the synthesised netlist and stops when the
+       two port sets differ (doc/failures.md).
+     - test_pin_error at every corner: 0.201, 0.213 and 0.203%. stray_outputs_at_power_up: 0 at every corner.
+   * - V18
+     - The slowest Liberty of the kit is characterised at 1.28 V and -40 C, so the flow's slack does not
+       cover the controller at the 1.2 V end of VDD.
+     - A frame at 1.2 V is not timed by the flow
+     - No 1.2 V Liberty exists on this machine. The datasheet states the supply that the slack covers, and
+       the test-pin bench shifts a frame into the routed controller at 1 MHz with 10 ns edges at ss_cold,
+       where VDD is forced to 1.2 V.
+     - logic_setup_slack 471.96 ns and logic_hold_slack 0.148 ns at 1.28 V. At 1.2 V, test_pin_error at
+       ss_cold: 0.213%, with sel_div at VDD.
+   * - V19
+     - The flow replaces the synthesised cells with larger ones: a clock tree of three clkbuf_8, a
+       clkdlybuf4s50_1 on test_en and test_data, buf_4 output buffers and mux2_4 cells. Each leaks from the
+       harvested supply, and the benches had simulated the synthesised netlist without junction areas or
+       wire loads.
+     - The quiescent and test-pin figures could be optimistic
+     - The test-pin, quiescent and power-up benches simulate the routed netlist, each kit cell extracted
+       by Magic for its junction areas, with 44.9 fF of wire to ground and 19.3 fF between nets from the
+       flow's extraction.
+     - quiescent_current at tt: 1.1542 uA on the routed netlist, against 1.1541 uA on the synthesised
+       netlist (clean-clone CI run of commit 258fd6b).
+   * - V20
+     - The reset test ran on the RTL and the synthesised netlist only, while the routed netlist puts a delay
+       buffer between the test_en pad and every flip-flop's asynchronous reset.
+     - A reset path of the routed block was untested
+     - The reset test also runs the routed netlist with the kit's cell models.
+     - logic_reset_unknowns: 0 on the RTL and the synthesised netlist in that run, and 0 on the routed netlist in a scratch run of the bench on the same tree with the routed view added on each of the RTL, the synthesised and the routed netlist.
+   * - V21
+     - With the tester's 10 ns input edges the flow reports three maximum-slew violations on the input
+       pins, which no row judges.
+     - Slow edges at the pads could double-clock a flip-flop
+     - None in the flow. The routed block buffers the clock through its tree, and the test-pin bench
+       drives every pad through 50 Ohm with 10 ns ramps at each corner.
+     - test_pin_error at every corner (above); the logic bench's data moves up to 50 ns from the clock edge
+       with 0 mismatches.
+   * - V22
+     - In the whole-circuit run from cold, VDD has not settled by the first command at 45 us at ss_cold and
+       ff_hot (1.322 and 1.377 V at 42 us), and the notch takes it to 1.166 and 1.178 V. No row judges the
+       lowest VDD of that run.
+     - The first command after a cold start leaves the 1.2 V range at two corners
+     - None beyond the notch rows (V11, V12), whose cause is the same. The datasheet states the figures.
+     - The frontend bench's waveform in the same run (1.266, 1.166 and 1.178 V at tt, ss_cold and ff_hot), drawn in
+       doc/curve_cold_start.png. notch_supply_floor, pending.
+   * - V23
+     - The README described a 560 pF reservoir, which is about 0.97 nF since V12.
+     - A user would size the hold-up time from the wrong capacitor
+     - The README and the datasheet give 0.97 nF.
+     - Read in the README and doc/datasheet.md.

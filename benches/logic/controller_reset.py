@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic" / "controller_reset.sv"
 RTL = ROOT / "rtl" / "test_controller.sv"
 NETLIST = ROOT / "build" / "logic" / "test_controller.v"
+ROUTED = ROOT / "build" / "logic_flow" / "results" / "sky130hd" / "test_controller" / "base" / "6_final.v"
 FIGURE = re.compile(r"unknown_bits = (\d+)")
 
 
@@ -69,9 +70,9 @@ def main():
     cell_models = kit / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     primitives = cell_models / "primitives.v"
     cells = cell_models / "sky130_fd_sc_hd.v"
-    for required in (BENCH, RTL, NETLIST, primitives, cells):
+    for required in (BENCH, RTL, NETLIST, ROUTED, primitives, cells):
         if not required.is_file():
-            fail(f"{required} is missing (the netlist comes from make logic)")
+            fail(f"{required} is missing (the netlists come from make logic)")
 
     # simulate the RTL, then the netlist
     rtl_bits = simulate("rtl", [BENCH, RTL], [], work)
@@ -81,12 +82,16 @@ def main():
     defines = ["FUNCTIONAL", "UNIT_DELAY=#1"]
     netlist_bits = simulate("netlist", [primitives, cells, NETLIST, BENCH], defines, work)
 
+    # the routed netlist adds the clock tree and the delay buffers on test_en and test_data
+    routed_bits = simulate("routed", [primitives, cells, ROUTED, BENCH], defines, work)
+
     # report the worse view
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"{usage.ru_utime + usage.ru_stime:.2f} s of simulator CPU time")
     print(f"unknown_bits_rtl = {rtl_bits}")
     print(f"unknown_bits_netlist = {netlist_bits}")
-    print(f"unknown_bits = {max(rtl_bits, netlist_bits)}")
+    print(f"unknown_bits_routed = {routed_bits}")
+    print(f"unknown_bits = {max(rtl_bits, netlist_bits, routed_bits)}")
 
 
 if __name__ == "__main__":

@@ -166,7 +166,24 @@ cycle, it took 2577 time points and 12 s, with the same test-pin voltage to 1 uV
 samples at ss_cold then took 9.0 CPU-minutes (`signoff sim` of the bench), against about 18 in the CI run of
 commit 36c3859.
 
+With the routed controller and its parasitics (scripts/logic_parasitics.py) a sample takes about twice as
+long: the 30 samples at tt took 874 s from deck to log beside two other benches (`signoff sim` of testpin at
+tt on the tree of commit c5efea3), and one sample alone 31.6 s of user time. Halving the maximum step of
+that tt sample 3, the worst, from 100 ns to 50 ns in a scratch copy of its deck left test_pin_error at
+0.20128% and took the same time, because the clock's breakpoints and the charge tolerance set the step, not
+its maximum. A tenth of the row's margin is 0.08 points.
+
 ## CI time
+
+The clean-clone run of `.ci/run` on commit c5efea3, which moves the test-pin, quiescent and power-up benches
+to the routed controller with its parasitics and runs the flow in `make build`, passed on the eight-core
+machine (SIGNOFF OPEN for the front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter).
+`make test` took 2188 s of wall time (36.5 minutes) and 14,443 s of user plus 167 s of system CPU time (243
+CPU-minutes). The benches' sum from deck to log was 14,487 s: frontend 3164 s, notch 3046 s, testpin 2572 s,
+supply_low 1804 s, backscatter 1283 s, model 986 s, supply_high 895 s and tank_tune 293 s. Only testpin
+changed its deck's netlist, and it took twice its time on the gate netlist (1277 s). The flow in `make
+build` adds about 75 CPU-seconds. Both the 30-minute aim and the 150 CPU-minutes are missed, so ci_duration
+stays pending.
 
 The clean-clone run of `.ci/run` on commit bcd4046, which adds the controller's bench, reset test and flow and
 two planted faults, passed on the eight-core machine (SIGNOFF OPEN for the front end and the drawn rectifier,
