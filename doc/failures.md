@@ -517,3 +517,12 @@ test_pin_error read 96.5% at tt, with sel_div at 0.42 V, and the power-up output
 (`signoff sim` of testpin and powerup at tt). The script now takes the port order from the synthesised
 netlist and fails when the two port sets differ. With that fix test_pin_error reads at most 0.201% at tt,
 quiescent_current 1.154 uA and every output starts low (`signoff sim` of the three benches at tt).
+
+**The drive-1 notch at ff_hot still ended below 1.2 V.** With 308 reservoir units (about 0.97 nF at tt) the
+lowest VDD in the drive-1 notch at ff_hot was 1.166 V (clean-clone CI run of commit c5efea3): 194 mV of
+droop from 1.360 V over 3.2 us, about 56 uA from about 0.93 nF at that corner, of which about 15 uA is the
+rectifier's own current (notch_rectifier_current). The five attempts on that current are in
+doc/rectifier.md. The reservoir now has 420 units, about 1.32 nF at tt, which reads 1.212 V at ff_hot and
+1.261 V at ss_cold in the drive-1 notch (`signoff sim` of notch at each corner with drive 1), and the whole
+circuit still starts from cold at ss_cold in 22.11 us with its first command decoded (`signoff sim` of
+frontend at ss_cold), against 18.06 us before. The MIM area of the reservoir grows from 0.277 to 0.378 mm2.
