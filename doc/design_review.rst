@@ -262,11 +262,12 @@ commit 70417c7 unless another run is named.
      - A thin-oxide varactor (cap_var_lvt, 13 x 12.5 um) under every MIM unit of the reservoir adds about
        409 pF, for about 0.97 nF at tt. An nfet gate capacitor was tried first and drew a false 23 uA under
        the benches' device bypass (doc/failures.md).
-     - notch_supply_floor at both drives and every corner, pending at ff_hot and drive 1 where the
-       rectifier's own current remains: 1.286, 1.221 and 1.166 V at drive 1 and 1.405, 1.399 and 1.283 V
-       at drive 4. Start-up from cold: 9.85, 18.06 and 10.03 us against 30 us. The six-symbol stream from
-       cold decodes 0 1 0 1 1 0 at ss_cold and ff_hot, and its lowest VDD is 1.122 and 1.086 V (make
-       pie_stream on the tree of commit 570ba5b).
+     - notch_supply_floor at both drives and every corner, met since the reservoir was raised to 1.32 nF
+       (V24): 1.331, 1.261 and 1.212 V at drive 1 and 1.449, 1.454 and 1.328 V at drive 4 (clean-clone CI
+       run of commit a061e72), and start-up from cold takes 12.70, 22.11 and 13.14 us against 30 us. With
+       0.97 nF the drive-1 notch read 1.286, 1.221 and 1.166 V, start-up took 9.85, 18.06 and 10.03 us,
+       and the six-symbol stream from cold decoded 0 1 0 1 1 0 at ss_cold and ff_hot with its lowest VDD at
+       1.122 and 1.086 V (make pie_stream on the tree of commit 570ba5b).
    * - V13
      - The backscatter bench started at 1.2 V, below the settled supply, and one FM0 data-1 bit at 160 kHz
        took VDD to 0.834, 0.804 and 0.640 V.
@@ -310,7 +311,7 @@ Review of the controller's flow and the datasheet
 After the controller was taken through the stock OpenROAD flow and the carrier-free benches were moved to
 its routed netlist, the RTL, the flow's configuration and reports, the routed netlist with its parasitics,
 the three benches that simulate it and the waveforms of the whole-circuit run were read again with the
-specification. The figures come from the clean-clone CI run of commit c5efea3 unless another run is
+specification. The figures come from the clean-clone CI run of commit a061e72 unless another run is
 named.
 
 .. list-table::
@@ -365,15 +366,22 @@ named.
      - test_pin_error at every corner (above); the logic bench's data moves up to 50 ns from the clock edge
        with 0 mismatches.
    * - V22
-     - In the whole-circuit run from cold, VDD has not settled by the first command at 45 us at ss_cold and
-       ff_hot (1.322 and 1.377 V at 42 us), and the notch takes it to 1.166 and 1.178 V. No row judges the
-       lowest VDD of that run.
-     - The first command after a cold start leaves the 1.2 V range at two corners
-     - None beyond the notch rows (V11, V12), whose cause is the same. The datasheet states the figures.
-     - The frontend bench's waveform in the same run (1.266, 1.166 and 1.178 V at tt, ss_cold and ff_hot), drawn in
-       doc/curve_cold_start.png. notch_supply_floor, pending.
+     - In the whole-circuit run from cold, VDD has not settled by the first command at 45 us, and with the
+       0.97 nF reservoir the notch took it to 1.266, 1.166 and 1.178 V (clean-clone CI run of commit
+       c5efea3). No row judges the lowest VDD of that run.
+     - The first command after a cold start left the 1.2 V range at two corners
+     - The larger reservoir of V24, whose cause is the same. The datasheet states the figures.
+     - The frontend bench's waveform: 1.309, 1.198 and 1.227 V at tt, ss_cold and ff_hot, so still 2 mV
+       under the range at ss_cold, drawn in doc/curve_cold_start.png.
    * - V23
      - The README described a 560 pF reservoir, which is about 0.97 nF since V12.
      - A user would size the hold-up time from the wrong capacitor
-     - The README and the datasheet give 0.97 nF.
+     - The README and the datasheet give the reservoir's size, now 1.32 nF (V24).
      - Read in the README and doc/datasheet.md.
+   * - V24
+     - With the 0.97 nF reservoir the drive-1 notch at ff_hot still ended at 1.166 V (V12), and the analysis
+       behind its pending row had looked only at the rectifier's own current, not at the reservoir.
+     - The supply of the tag's logic left its range during every command at one corner
+     - The reservoir has 420 units instead of 308, about 1.32 nF at tt (doc/failures.md).
+     - notch_supply_floor at both drives and every corner: 1.331, 1.261 and 1.212 V at drive 1 and 1.449, 1.454 and 1.328 V at drive 4 (tt, ss_cold, ff_hot); at ff_hot and drive 1 the figure reads 1.209 and 1.205 V at a half and a quarter of the step, not converged but above 1.2 V (notch_floor_step, doc/cpu.md). Start-up from cold: 12.70, 22.11 and 13.14 us against 30 us.
+       Lowest VDD of the first command after a cold start: 1.309, 1.198 and 1.227 V.

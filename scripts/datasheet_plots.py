@@ -282,17 +282,19 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from a sign-off run and records.")
     parser.add_argument("--run", default="build/signoff/salvage_frontend", help="sign-off run folder")
     parser.add_argument("--records", default="build/records", help="records folder")
+    parser.add_argument("--curves", nargs="+", choices=["cold_start", "notch", "pie_stream", "limiter_clamp"],
+                        default=["cold_start", "notch", "pie_stream", "limiter_clamp"], help="curves to draw")
     args = parser.parse_args()
     run, records = Path(args.run).resolve(), Path(args.records).resolve()
+    curves = {"cold_start": lambda: cold_start(run), "notch": lambda: notch(run),
+              "pie_stream": lambda: pie_stream(records), "limiter_clamp": lambda: limiter_clamp(run)}
 
     try:
         for folder in (run, records):
             if not folder.is_dir():
                 raise PlotError(f"missing folder {folder}")
-        cold_start(run)
-        notch(run)
-        pie_stream(records)
-        limiter_clamp(run)
+        for name in args.curves:
+            curves[name]()
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -156,6 +156,11 @@ has not converged, its converged value may lie above the 5 mV bound, and it stay
 figures do there (first table), so the reply bench's start at ff_hot lies a few millivolts above the supply
 that a finer step settles to.
 
+With the reservoir at 420 units the same check on the tree of commit a061e72 read 2.696 mV at a fortieth
+(clean-clone CI run), 3.549 mV at an 80th and 4.232 mV at a 160th (`signoff sim` of backscatter at ff_hot
+with `--at steps=80` and `--at steps=160`). The drift grows by 0.85 and 0.68 mV with each halving, so it
+still has not converged, and its trend puts the converged figure near 5 mV.
+
 ## Test-pin bench
 
 The test-pin bench shifts its code with three clock cycles whose edges are ramps with a breakpoint every
@@ -173,7 +178,37 @@ that tt sample 3, the worst, from 100 ns to 50 ns in a scratch copy of its deck 
 0.20128% and took the same time, because the clock's breakpoints and the charge tolerance set the step, not
 its maximum. A tenth of the row's margin is 0.08 points.
 
+## Notch floor at ff_hot
+
+With the reservoir at 420 units, the drive-1 notch at ff_hot has the least margin of the notch rows, so its
+lowest VDD was read at three steps (clean-clone CI run of commit a061e72 at a fortieth, `signoff sim` of
+notch at ff_hot with drive 1 and `--at steps=80` on that tree, and its deck run by ngspice alone at a 160th,
+because `signoff sim` stopped it at its 30-minute limit):
+
+| Setting | VDD before the notch (V) | Lowest VDD (V) | Droop (mV) | Drift (mV) | Average residual (mV) |
+|---|---|---|---|---|---|
+| trapezoidal, T/40 | 1.3571 | 1.2118 | 145.3 | 2.34 | 12.20 |
+| trapezoidal, T/80 | 1.3534 | 1.2089 | 144.5 | 2.17 | 2.46 |
+| trapezoidal, T/160 | 1.3497 | 1.2045 | 145.2 | 2.01 | 8.01 |
+
+The droop is within 0.8 mV at every step, but the supply before the notch falls by 3.7 mV with each halving,
+so the lowest VDD moves by 2.9 and 4.4 mV against a tenth of its margin of 1.2 mV, and has not converged.
+The bench starts the rectifier's gate biases at their typical values, which at ff_hot lie about 0.1 V above
+where they settle, and the supply is still recovering from that start at the notch. A copy of the deck
+that started them at ff_hot's own values (0.47 and 0.53 V, as the reply bench does) read a supply of 1.3646
+and 1.3609 V before the notch and a lowest VDD of 1.2192 and 1.2164 V at T/40 and T/80, against the
+1.3616 V that supply_low settles to at ff_hot. Its average residual, however, read 16.04 mV at T/40 against
+the 15 mV bound (0.42 mV at T/80), so the bench was left as it was. Every reading is above 1.2 V, and the
+pending row notch_floor_step keeps the figure's convergence open.
+
 ## CI time
+
+The clean-clone run of `.ci/run` on commit a061e72, which raises the reservoir to 420 units, ran beside the
+model's records and two six-symbol records runs on the same machine, so its times are not comparable with
+the others: `make test` took 2771 s of wall time and 15,401 s of user plus 187 s of system CPU time (260
+CPU-minutes), with every bench 25% to 45% slower than in the run of commit c5efea3 (frontend 4519 s, notch
+3972 s, testpin 3001 s). It ended SIGNOFF FAIL for the front end for one reason, the pending row of
+notch_supply_floor, under which nothing failed any more; that row was then removed.
 
 The clean-clone run of `.ci/run` on commit c5efea3, which moves the test-pin, quiescent and power-up benches
 to the routed controller with its parasitics and runs the flow in `make build`, passed on the eight-core

@@ -146,7 +146,7 @@ below, which are too long for CI.
 
 ## Records
 
-The records below were made by `make model` on the tree of commit 570ba5b, which fits the model at each corner through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and reads the parameters that it writes into its run folder under build/model. The transistor points use the same header and netlist, with the reservoir of the netlist itself, and each runs 3000 cycles from the model's VDD.
+The records below were made by `make model` on the tree of commit a061e72 (its uncommitted changes were to documents only), which fits the model at each corner through `signoff sim` of the bench `model_records` (the model bench on the wide grid of swings) and reads the parameters that it writes into its run folder under build/model. The transistor points use the same header and netlist, with the reservoir of the netlist itself, and each runs 3000 cycles from the model's VDD.
 
 ### Dynamic range
 
@@ -154,17 +154,17 @@ VDD at 40 uA from 0.45 V to 4.8 V of input is drawn in doc/model_sweep.png, with
 
 | Corner | Input (V) | Model VDD (V) | Transistor VDD (V) | Drift (mV) | Transistor run |
 |---|---|---|---|---|---|
-| tt | 0.60 | 1.4719 | 1.4708 | 1.50 | build/model/tt/spec/model_records/tt/points/core_600mv.sp |
-| tt | 2.40 | 1.6916 | 1.6794 | -0.26 | build/model/tt/spec/model_records/tt/points/core_2400mv.sp |
-| tt | 4.80 | 1.7111 | 1.7067 | -0.03 | build/model/tt/spec/model_records/tt/points/core_4800mv.sp |
-| ss_cold | 0.60 | 1.3720 | 1.3811 | 2.94 | build/model/ss_cold/spec/model_records/ss_cold/points/core_600mv.sp |
-| ss_cold | 2.40 | 1.7683 | 1.7566 | -0.70 | build/model/ss_cold/spec/model_records/ss_cold/points/core_2400mv.sp |
-| ss_cold | 4.80 | 1.7865 | 1.7804 | -0.44 | build/model/ss_cold/spec/model_records/ss_cold/points/core_4800mv.sp |
-| ff_hot | 0.60 | 1.3351 | 1.3169 | 14.83 | build/model/ff_hot/spec/model_records/ff_hot/points/core_600mv.sp |
-| ff_hot | 2.40 | 1.5764 | 1.5637 | -0.12 | build/model/ff_hot/spec/model_records/ff_hot/points/core_2400mv.sp |
-| ff_hot | 4.80 | 1.5988 | 1.5959 | 0.21 | build/model/ff_hot/spec/model_records/ff_hot/points/core_4800mv.sp |
+| tt | 0.60 | 1.4719 | 1.4708 | 1.06 | build/model/tt/spec/model_records/tt/points/core_600mv.sp |
+| tt | 2.40 | 1.6916 | 1.6800 | -0.03 | build/model/tt/spec/model_records/tt/points/core_2400mv.sp |
+| tt | 4.80 | 1.7111 | 1.7064 | -0.19 | build/model/tt/spec/model_records/tt/points/core_4800mv.sp |
+| ss_cold | 0.60 | 1.3720 | 1.3791 | 2.50 | build/model/ss_cold/spec/model_records/ss_cold/points/core_600mv.sp |
+| ss_cold | 2.40 | 1.7683 | 1.7576 | -0.41 | build/model/ss_cold/spec/model_records/ss_cold/points/core_2400mv.sp |
+| ss_cold | 4.80 | 1.7865 | 1.7808 | -0.50 | build/model/ss_cold/spec/model_records/ss_cold/points/core_4800mv.sp |
+| ff_hot | 0.60 | 1.3351 | 1.3170 | 10.46 | build/model/ff_hot/spec/model_records/ff_hot/points/core_600mv.sp |
+| ff_hot | 2.40 | 1.5764 | 1.5639 | -0.05 | build/model/ff_hot/spec/model_records/ff_hot/points/core_2400mv.sp |
+| ff_hot | 4.80 | 1.5988 | 1.5957 | -0.10 | build/model/ff_hot/spec/model_records/ff_hot/points/core_4800mv.sp |
 
-These points drifted by more than 5 mV over their last 1000 cycles and had not settled: ff_hot at 0.60 V (14.8 mV).
+These points drifted by more than 5 mV over their last 1000 cycles and had not settled: ff_hot at 0.60 V (10.5 mV).
 
 ### Start from cold and from above
 
@@ -191,9 +191,9 @@ The longest on-time is the modulator on-time at drive 1 after which VDD, from it
 
 | Corner | Longest on-time (us) | Reply input at 40 kHz (V) | Reply input at 160 kHz (V) | Reply input at 640 kHz (V) |
 |---|---|---|---|---|
-| tt | 6.49 | 1.37 | 0.62 | 0.57 |
-| ss_cold | 4.32 | 1.32 | 0.67 | 0.62 |
-| ff_hot | 3.06 | 1.32 | 0.73 | 0.62 |
+| tt | 8.85 | 1.37 | 0.60 | 0.56 |
+| ss_cold | 5.89 | 1.32 | 0.65 | 0.61 |
+| ff_hot | 4.18 | 1.32 | 0.66 | 0.61 |
 
 ### Failures
 
