@@ -264,9 +264,10 @@ commit 70417c7 unless another run is named.
        the benches' device bypass (doc/failures.md).
      - notch_supply_floor at both drives and every corner, met since the reservoir was raised to 1.32 nF
        (V24): 1.331, 1.261 and 1.212 V at drive 1 and 1.449, 1.454 and 1.328 V at drive 4 (clean-clone CI
-       run of commit a061e72), and start-up from cold takes 12.70, 22.11 and 13.14 us against 30 us. With
-       0.97 nF the drive-1 notch read 1.286, 1.221 and 1.166 V, start-up took 9.85, 18.06 and 10.03 us,
-       and the six-symbol stream from cold decoded 0 1 0 1 1 0 at ss_cold and ff_hot with its lowest VDD at
+       run of commit a061e72), and start-up from cold takes 12.70, 22.11 and 13.14 us against 30 us. The
+       six-symbol stream from cold decodes 0 1 0 1 1 0 at ss_cold and ff_hot with its lowest VDD at 1.149
+       and 1.132 V (make pie_stream on the tree of commit 1d6c7f9). With 0.97 nF the drive-1 notch read
+       1.286, 1.221 and 1.166 V, start-up took 9.85, 18.06 and 10.03 us, and the stream's lowest VDD was
        1.122 and 1.086 V (make pie_stream on the tree of commit 570ba5b).
    * - V13
      - The backscatter bench started at 1.2 V, below the settled supply, and one FM0 data-1 bit at 160 kHz

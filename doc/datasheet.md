@@ -141,8 +141,8 @@ margin at the step that CI runs. Finer steps read 1.209 and 1.205 V, so that fig
 The first command after a cold start comes before VDD has settled, and its notch takes VDD to 1.309, 1.198
 and 1.227 V (frontend bench of the same run, curve below), so at ss_cold the first command dips 2 mV under
 the 1.2 V range. The six-symbol stream from cold at drive 1 decodes 0 1 0 1 1 0 at ss_cold and ff_hot with
-its lowest VDD at 1.122 and 1.086 V (`make pie_stream` on the tree of commit 570ba5b, with the 0.97 nF reservoir; not yet rerun on the 1.32 nF reservoir, extracted core). Plan the tag's logic so that it keeps
-its state down to about 1.08 V during a command at the weakest field.
+its lowest VDD at 1.149 and 1.132 V (`make pie_stream` on the tree of commit 1d6c7f9, extracted core).
+Plan the tag's logic so that it keeps its state down to about 1.13 V during a command at the weakest field.
 
 A reply loads the tank. One FM0 data-1 bit at 160 kHz, which holds the switch on for a whole bit, takes VDD
 from its settled value at drive 1 down to 1.170, 1.107 and 1.011 V (tt, ss_cold, ff_hot; backscatter bench
@@ -346,7 +346,7 @@ bench, extracted core). The drive-1 panel shows the ff_hot floor, 12 mV above 1.
 ![Six PIE symbols](curve_pie_stream.png)
 
 Six PIE symbols at drive 1 from cold after a delimiter at 30 us decode 0 1 0 1 1 0 at ss_cold and ff_hot.
-VDD falls to 1.122 V at ss_cold and 1.086 V at ff_hot in the notches (`make pie_stream` on the tree of commit 570ba5b, with the 0.97 nF reservoir; not yet rerun on the 1.32 nF reservoir, extracted core).
+VDD falls to 1.149 V at ss_cold and 1.132 V at ff_hot in the notches (`make pie_stream` on the tree of commit 1d6c7f9, extracted core).
 
 ![Limiter clamp](curve_limiter_clamp.png)
 
