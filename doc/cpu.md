@@ -203,6 +203,36 @@ pending row notch_floor_step keeps the figure's convergence open.
 
 ## CI time
 
+The clean-clone run of `.ci/run` on commit 152b8ba, alone on the eight-core machine, passed (SIGNOFF OPEN for
+the front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter, the three faults of the front end
+caught). `make test` took 1354 s of wall time (22.6 minutes) and 8691 s of user plus 109 s of system CPU time
+(146.7 CPU-minutes), inside the 30 minutes and the 150 CPU-minutes, with 3.3 CPU-minutes to spare. Summed
+from each run's deck to its log, the main configuration's benches took:
+
+| Bench | Runs | Seconds | Started (s) | Ended (s) |
+|---|---|---|---|---|
+| frontend | 3 | 1892 | 0 | 634 |
+| notch | 6 | 1657 | 589 | 950 |
+| testpin | 90 | 1606 | 698 | 1066 |
+| supply_low | 3 | 1167 | 0 | 600 |
+| backscatter | 3 | 679 | 444 | 742 |
+| supply_high | 3 | 454 | 295 | 589 |
+| tank_tune | 1 | 157 | 1054 | 1211 |
+| pce, limiter_clamp, slicer_offset and the carrier-free benches | | 203 | | |
+
+The model bench ran from the start to 295 s. The decks are those of the earlier runs, so the whole gain
+is this machine's speed: the same benches took 243 CPU-minutes on the machine of the run of commit c5efea3
+below. The margin to 150 CPU-minutes therefore depends on the machine, and a two-core machine would need
+about 75 minutes. The run of commit 1d6c7f9, the same tree before the six-symbol stream's figures were
+quoted, ran beside `make pie_stream` (two ngspice threads) and a `signoff sim` of testpin at tt, and took
+1772 s of wall time and 8899 s of user plus 121 s of system CPU time (150.3 CPU-minutes) with the same
+figures in every row.
+
+signoff starts the benches in the order of the first row that reads each, the locked rows first: commit
+152b8ba listed the benches longest first, and tank_tune still started last, at 1054 s, because only the
+configuration's own tank_resonance row reads it. Its 157 s run ends the rows alone. The list was put back
+in its earlier order, since the order of [[bench]] entries does not change when a bench starts.
+
 The clean-clone run of `.ci/run` on commit a061e72, which raises the reservoir to 420 units, ran beside the
 model's records and two six-symbol records runs on the same machine, so its times are not comparable with
 the others: `make test` took 2771 s of wall time and 15,401 s of user plus 187 s of system CPU time (260
