@@ -220,7 +220,7 @@ from each run's deck to its log, the main configuration's benches took:
 | tank_tune | 1 | 157 | 1054 | 1211 |
 | pce, limiter_clamp, slicer_offset and the carrier-free benches | | 203 | | |
 
-The model bench ran from the start to 295 s. The decks are those of the earlier runs, so the whole gain
+The clean-clone run of commit a2fe4ae, which put the bench list back in its order, passed the same way and took 1314 s of wall time and 8670 s of user plus 108 s of system CPU time (146.3 CPU-minutes), with the same figures in every row (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables unchanged). The model bench ran from the start to 295 s. The decks are those of the earlier runs, so the whole gain
 is this machine's speed: the same benches took 243 CPU-minutes on the machine of the run of commit c5efea3
 below. The margin to 150 CPU-minutes therefore depends on the machine, and a two-core machine would need
 about 75 minutes. The run of commit 1d6c7f9, the same tree before the six-symbol stream's figures were
