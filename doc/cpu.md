@@ -220,13 +220,16 @@ from each run's deck to its log, the main configuration's benches took:
 | tank_tune | 1 | 157 | 1054 | 1211 |
 | pce, limiter_clamp, slicer_offset and the carrier-free benches | | 203 | | |
 
-The clean-clone run of commit a2fe4ae, which put the bench list back in its order, passed the same way and took 1314 s of wall time and 8670 s of user plus 108 s of system CPU time (146.3 CPU-minutes), with the same figures in every row (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables unchanged). The model bench ran from the start to 295 s. The decks are those of the earlier runs, so the whole gain
-is this machine's speed: the same benches took 243 CPU-minutes on the machine of the run of commit c5efea3
-below. The margin to 150 CPU-minutes therefore depends on the machine, and a two-core machine would need
-about 75 minutes. The run of commit 1d6c7f9, the same tree before the six-symbol stream's figures were
-quoted, ran beside `make pie_stream` (two ngspice threads) and a `signoff sim` of testpin at tt, and took
-1772 s of wall time and 8899 s of user plus 121 s of system CPU time (150.3 CPU-minutes) with the same
-figures in every row.
+The clean-clone run of commit a2fe4ae, which put the bench list back in its order, passed the same way and
+took 1314 s of wall time and 8670 s of user plus 108 s of system CPU time (146.3 CPU-minutes), with the same
+figures in every row (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables
+unchanged). The model bench ran from the start to 295 s. The decks are those of the earlier runs, so the whole
+gain is this machine's speed: the same benches took 243 CPU-minutes on the machine of the run of commit
+c5efea3 below. The margin to 150 CPU-minutes therefore depends on the machine, and a two-core machine would
+need about 75 minutes. The run of commit 1d6c7f9, the same tree before the six-symbol stream's figures were
+quoted, ran beside `make pie_stream` (two ngspice threads) and a `signoff sim` of testpin at tt, and took 1772
+s of wall time and 8899 s of user plus 121 s of system CPU time (150.3 CPU-minutes) with the same figures in
+every row.
 
 signoff starts the benches in the order of the first row that reads each, the locked rows first: commit
 152b8ba listed the benches longest first, and tank_tune still started last, at 1054 s, because only the
