@@ -526,3 +526,15 @@ doc/rectifier.md. The reservoir now has 420 units, about 1.32 nF at tt, which re
 1.261 V at ss_cold in the drive-1 notch (`signoff sim` of notch at each corner with drive 1), and the whole
 circuit still starts from cold at ss_cold in 22.11 us with its first command decoded (`signoff sim` of
 frontend at ss_cold), against 18.06 us before. The MIM area of the reservoir grows from 0.277 to 0.378 mm2.
+
+**A command before the supply settles takes VDD under 1.2 V.** From cold at drive 1 the 1.32 nF reservoir
+and the rectifier's gate biases are still charging when the first command comes: VDD is 1.314 V at ss_cold
+at 42 us against the 1.384 V that supply_low settles to, and the notch takes it to 1.198 V (1.309 V at tt and
+1.227 V at ff_hot; frontend bench of the clean-clone CI run of commit a061e72). In the six-symbol stream the
+notches follow each other before VDD recovers, and its lowest VDD is 1.149 V at ss_cold and 1.132 V at
+ff_hot (`make pie_stream` on the tree of commit 1d6c7f9), although every symbol is decoded. No row of the
+specification judges these two runs' lowest VDD; notch_supply_floor starts from the settled supply and is
+met. The circuit is not changed for it: a larger reservoir would charge more slowly from cold, and the
+wider bias replica that removed the notch's own current did not start the supply from cold at ss_cold
+(doc/rectifier.md). The datasheet tells the tag designer to keep the logic's state down to about 1.13 V
+during a command at the weakest field.
