@@ -203,10 +203,20 @@ pending row notch_floor_step keeps the figure's convergence open.
 
 ## CI time
 
+The clean-clone run of `.ci/run` on commit c474c16, which changes documents and the pending list only, alone
+on the eight-core machine with nothing else running, passed the same way with the same figures in every row,
+and took 1401 s of wall time (23.3 minutes) and 9341 s of user plus 111 s of system CPU time (157.5
+CPU-minutes), over the 150 CPU-minutes. Summed from deck to log, testpin took 2089 s (1606 s in the run of
+152b8ba below), frontend 1875 s, notch 1868 s, supply_low 1159 s, backscatter 729 s and supply_high 527 s.
+The three runs on this machine, 146.7, 146.3 and 157.5 CPU-minutes on decks that did not change, put the CPU
+time at the limit with a spread of about 7%, so ci_duration stays on the pending list. The wall time is met
+in all three.
+
 The clean-clone run of `.ci/run` on commit 152b8ba, alone on the eight-core machine, passed (SIGNOFF OPEN for
 the front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter, the three faults of the front end
 caught). `make test` took 1354 s of wall time (22.6 minutes) and 8691 s of user plus 109 s of system CPU time
-(146.7 CPU-minutes), inside the 30 minutes and the 150 CPU-minutes, with 3.3 CPU-minutes to spare. Summed
+(146.7 CPU-minutes), inside the 30 minutes and the 150 CPU-minutes, with 3.3 CPU-minutes to spare in
+that run. Summed
 from each run's deck to its log, the main configuration's benches took:
 
 | Bench | Runs | Seconds | Started (s) | Ended (s) |
