@@ -19,7 +19,8 @@ rmod mod_drv mod_in 50
 vlogic vlogic 0 pwl(0 0 20u {vdd})
 xload demod_out 0 0 vlogic vlogic load_y sky130_fd_sc_hd__inv_1
 
-* follow the flip-flops' internal edges, as in testpin
+* Set the charge tolerance far below the few fC that a gate node of the controller holds, so that
+* the step follows the flip-flops' internal edges; one run a corner, so its cost is small.
 .options num_threads=1 method=gear chgtol=1e-18
 .save v(vdd) v(xdut.sel_div) v(xdut.sel_mod) v(xdut.mod_force)
 .tran 50n 30u uic

@@ -178,6 +178,18 @@ that tt sample 3, the worst, from 100 ns to 50 ns in a scratch copy of its deck 
 0.20128% and took the same time, because the clock's breakpoints and the charge tolerance set the step, not
 its maximum. A tenth of the row's margin is 0.08 points.
 
+The bench then ran with a charge tolerance of 0.001 fC and a 100 ns maximum step, and three quarters of
+its time points lay on the three clock cycles, where the tolerance held the step near 25 ps while each
+clock edge crossed the gates' threshold. It now runs with a 1 fC tolerance, a tenth of the default and
+still below the few fC that a gate node of the controller holds, and a 500 ns maximum step, which the
+divider's settling into 10 pF follows. On the tree of commit e609da8 (`signoff sim` of testpin with 30
+samples at each corner, one corner at a time on eight cores) the new settings gave the same 30 figures at
+tt as the old ones to the last printed digit (worst 0.20128% at sample 3), 0.2132% at ss_cold and 0.20287%
+at ff_hot, as in the CI run of commit c474c16, with the code 010 taken in every sample (sel_div at VDD), and
+the 30 tt samples took 328 CPU-seconds against 694 with the old settings. The deck of tt sample 3, run by
+ngspice with the sign-off start-up file at the new settings, at a 250 ns maximum step and at the old
+settings, read the same test-pin voltage each time, 0.375755 V.
+
 ## Notch floor at ff_hot
 
 With the reservoir at 420 units, the drive-1 notch at ff_hot has the least margin of the notch rows, so its
