@@ -215,6 +215,20 @@ pending row notch_floor_step keeps the figure's convergence open.
 
 ## CI time
 
+The clean-clone run of `.ci/run` on commit b358b9b, which halves the test-pin bench's time (above), alone on
+the eight-core machine of a later session, passed the same way (SIGNOFF OPEN for the front end and the drawn
+rectifier, SIGNOFF PASS for the drawn limiter, every fault caught), with the same figures in every row
+(scripts/datasheet_tables.py on its run left the datasheet's and the README's tables unchanged). `make test`
+took 1734 s of wall time (28.9 minutes) and 11,207 s of user plus 128 s of system CPU time (188.9
+CPU-minutes). Summed from deck to log, testpin took 878 s, but every carrier bench, whose deck did not
+change, took about 40% longer than in the run of commit 152b8ba: frontend 2644 s, notch 2461 s, supply_low
+1640 s, backscatter 1062 s, supply_high 781 s and tank_tune 253 s. The old test-pin deck also ran slower on
+this machine (694 CPU-seconds for the 30 tt samples, about 23 s a sample, against about 18 s a sample in the
+run of 152b8ba), so the machine, not the decks, made the difference. On the machine of the three runs below,
+the same cut would have put the run near 135 CPU-minutes (an estimate from their bench sums, not a run).
+tank_tune starts last, at 1325 s, and ends the rows alone at 1578 s, so the wall time is within two
+minutes of the 30-minute aim on this machine.
+
 The clean-clone run of `.ci/run` on commit c474c16, which changes documents and the pending list only, alone
 on the eight-core machine with nothing else running, passed the same way with the same figures in every row,
 and took 1401 s of wall time (23.3 minutes) and 9341 s of user plus 111 s of system CPU time (157.5

@@ -226,7 +226,9 @@ with the pad high at ss_cold, tt and ff_hot (scratch runs).
 
 **The flip-flops missed a clock edge at ff_hot.** With 5 ns steps across the 10 ns clock edge, the
 controller's first flip-flop missed an edge and testpin read 99.9% error; with 1 ns steps it is correct.
-The benches set a charge tolerance of 1e-18 and a breakpoint every nanosecond around each edge.
+The benches set a breakpoint every nanosecond around each edge and a charge tolerance below the charge
+that a gate node holds: 0.001 fC until commit e609da8, and 1 fC in the test-pin bench since, which gives
+the same figures (doc/cpu.md).
 
 **The control register missed its update edge in one mismatch sample in four.** The pad clock reached all
 seven flip-flops with its 10 ns edge. Their switching thresholds differ by mismatch, so the counter flipped
