@@ -216,7 +216,7 @@ pending row notch_floor_step keeps the figure's convergence open.
 ## CI time
 
 The clean-clone run of `.ci/run` on commit b358b9b, which halves the test-pin bench's time (above), alone on
-the eight-core machine of a later session, passed the same way (SIGNOFF OPEN for the front end and the drawn
+another eight-core machine, passed the same way (SIGNOFF OPEN for the front end and the drawn
 rectifier, SIGNOFF PASS for the drawn limiter, every fault caught), with the same figures in every row
 (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables unchanged). `make test`
 took 1734 s of wall time (28.9 minutes) and 11,207 s of user plus 128 s of system CPU time (188.9
