@@ -38,13 +38,13 @@ vdat dat_drv 0 pwl(0 0 12.5u 0 12.51u {vdd} 13.5u {vdd} 13.51u 0)
 rdat dat_drv test_data 50
 
 * Set the charge tolerance to 1 fC, a tenth of the default 10 fC and below the few fC that a gate
-* node of the controller holds, so that the step also follows the flip-flops' internal edges. After
-* the update the pin settles through the divider into 10 pF, which a 500 ns step follows; the
-* tolerance and the step were checked against 0.001 fC and 100 ns (doc/cpu.md).
+* node of the controller holds, so that the step also follows the flip-flops' internal edges; the
+* tolerance was checked against 0.001 fC (doc/cpu.md). A 500 ns step limit let two ss_cold samples
+* in 90 fail in the supply's ramp (doc/failures.md), so the limit stays at 100 ns.
 .options num_threads=1 method=gear chgtol=1e-15
 .csparam vdd_set={vdd}
 .save v(vdd) v(test_pin) i(vforce) v(xdut.sel_div)
-.tran 500n 64.01u
+.tran 100n 64.01u
 
 .control
 run

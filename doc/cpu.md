@@ -180,15 +180,21 @@ its maximum. A tenth of the row's margin is 0.08 points.
 
 The bench then ran with a charge tolerance of 0.001 fC and a 100 ns maximum step, and three quarters of
 its time points lay on the three clock cycles, where the tolerance held the step near 25 ps while each
-clock edge crossed the gates' threshold. It now runs with a 1 fC tolerance, a tenth of the default and
-still below the few fC that a gate node of the controller holds, and a 500 ns maximum step, which the
-divider's settling into 10 pF follows. On the tree of commit e609da8 (`signoff sim` of testpin with 30
-samples at each corner, one corner at a time on eight cores) the new settings gave the same 30 figures at
-tt as the old ones to the last printed digit (worst 0.20128% at sample 3), 0.2132% at ss_cold and 0.20287%
-at ff_hot, as in the CI run of commit c474c16, with the code 010 taken in every sample (sel_div at VDD), and
-the 30 tt samples took 328 CPU-seconds against 694 with the old settings. The deck of tt sample 3, run by
-ngspice with the sign-off start-up file at the new settings, at a 250 ns maximum step and at the old
-settings, read the same test-pin voltage each time, 0.375755 V.
+clock edge crossed the gates' threshold. Commit b358b9b raised the tolerance to 1 fC, a tenth of the
+default and still below the few fC that a gate node of the controller holds, and the step limit to 500 ns.
+On the tree of commit e609da8 (`signoff sim` of testpin with 30 samples at each corner, one corner at a time
+on eight cores) those settings gave the same 30 figures at tt as the old ones to the last printed digit
+(worst 0.20128% at sample 3), 0.2132% at ss_cold and 0.20287% at ff_hot, as in the CI run of commit
+c474c16, and the 30 tt samples took 328 CPU-seconds against 694 with the old settings. The deck of tt
+sample 3, run by ngspice with the sign-off start-up file at those settings, at a 250 ns step limit and at
+the old settings, read the same test-pin voltage each time, 0.375755 V.
+
+The 500 ns limit then failed two ss_cold samples in the CI run of commit 943575b (doc/failures.md), so the
+limit is back at 100 ns with the 1 fC tolerance. On the tree with that change, three `signoff sim` runs of
+the 30 samples at each corner (270 runs, each with the netlist of kit cells written anew) all passed and
+gave the same 90 figures as the runs above, with the code 010 taken in every sample (sel_div at VDD); a
+corner's 30 samples took 413 to 587 CPU-seconds, against 694 for the old settings at tt on the same
+machine. The two failed decks pass at 100 ns with the figures of the earlier runs.
 
 ## Notch floor at ff_hot
 
@@ -215,7 +221,12 @@ pending row notch_floor_step keeps the figure's convergence open.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit b358b9b, which halves the test-pin bench's time (above), alone on
+The clean-clone run of `.ci/run` on commit 943575b, the same decks as commit b358b9b, alone on the same
+machine, failed: two ss_cold samples of testpin gave no figure (doc/failures.md), so the front end ended
+SIGNOFF FAIL. `make test` took 1938 s of wall time and 12,634 s of user plus 145 s of system CPU time (213
+CPU-minutes), on a machine whose speed had fallen again.
+
+The clean-clone run of `.ci/run` on commit b358b9b, with the test-pin bench at the 500 ns step limit (above), alone on
 another eight-core machine, passed the same way (SIGNOFF OPEN for the front end and the drawn
 rectifier, SIGNOFF PASS for the drawn limiter, every fault caught), with the same figures in every row
 (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables unchanged). `make test`

@@ -230,6 +230,15 @@ The benches set a breakpoint every nanosecond around each edge and a charge tole
 that a gate node holds: 0.001 fC until commit e609da8, and 1 fC in the test-pin bench since, which gives
 the same figures (doc/cpu.md).
 
+**A 500 ns step limit let the test-pin bench fail in the supply's ramp.** Commit b358b9b raised the
+test-pin bench's step limit from 100 ns to 500 ns with the 1 fC charge tolerance. Its 90 samples passed in
+`signoff sim` and in the CI run of that commit, but in the CI run of commit 943575b two ss_cold samples in
+90 (12 and 22) stopped at 2.9 and 2.8 us, in the forced supply's ramp, with 'timestep too small' after the
+reservoir's varactor model overflowed its cosh. The sign-off netlist of kit cells lists each cell's
+capacitors in an order that changes from run to run, so the same deck and seed took a different path. The
+same two decks pass with a 100 ns limit at 1 fC, 0.1 fC and 0.001 fC, with the figures of the earlier runs
+(0.116167% and 0.0179667%). The limit is back at 100 ns and the tolerance stays at 1 fC.
+
 **The control register missed its update edge in one mismatch sample in four.** The pad clock reached all
 seven flip-flops with its 10 ns edge. Their switching thresholds differ by mismatch, so the counter flipped
 first, and the control register's input changed before that register had sampled it. 8 of 30 testpin
