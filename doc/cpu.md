@@ -221,6 +221,16 @@ pending row notch_floor_step keeps the figure's convergence open.
 
 ## CI time
 
+The clean-clone run of `.ci/run` on commit 18a6a66, with the test-pin bench at a 100 ns step limit and a
+1 fC charge tolerance, alone on the same eight-core machine as the two runs below, passed (SIGNOFF OPEN for
+the front end and the drawn rectifier, SIGNOFF PASS for the drawn limiter, every fault caught) with the same
+figures in every row (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables
+unchanged). `make test` took 1810 s of wall time (30.2 minutes) and 11,822 s of user plus 134 s of system
+CPU time (199.3 CPU-minutes). Summed from deck to log, frontend took 2706 s, notch 2592 s, supply_low 1736
+s, backscatter 1138 s, testpin 1073 s, supply_high 840 s and tank_tune 238 s. tank_tune started last, at
+1411 s, and ended the rows alone at 1649 s. On this machine both the 30 minutes and the 150 CPU-minutes
+are missed, and a two-core machine would need about 100 minutes, inside the two-hour limit.
+
 The clean-clone run of `.ci/run` on commit 943575b, the same decks as commit b358b9b, alone on the same
 machine, failed: two ss_cold samples of testpin gave no figure (doc/failures.md), so the front end ended
 SIGNOFF FAIL. `make test` took 1938 s of wall time and 12,634 s of user plus 145 s of system CPU time (213
