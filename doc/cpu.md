@@ -178,16 +178,17 @@ that tt sample 3, the worst, from 100 ns to 50 ns in a scratch copy of its deck 
 0.20128% and took the same time, because the clock's breakpoints and the charge tolerance set the step, not
 its maximum. A tenth of the row's margin is 0.08 points.
 
-The bench then ran with a charge tolerance of 0.001 fC and a 100 ns maximum step, and three quarters of
-its time points lay on the three clock cycles, where the tolerance held the step near 25 ps while each
-clock edge crossed the gates' threshold. Commit b358b9b raised the tolerance to 1 fC, a tenth of the
+The bench then ran with a charge tolerance of 0.001 fC and a 100 ns maximum step, and about two thirds of
+its time points lay on the three clock cycles (1858 of 2889 in the deck of tt sample 1, run by ngspice
+without the sign-off start-up file), where the tolerance held the step near 25 ps while each clock edge
+crossed the gates' threshold. Commit b358b9b raised the tolerance to 1 fC, a tenth of the
 default and still below the few fC that a gate node of the controller holds, and the step limit to 500 ns.
 On the tree of commit e609da8 (`signoff sim` of testpin with 30 samples at each corner, one corner at a time
 on eight cores) those settings gave the same 30 figures at tt as the old ones to the last printed digit
 (worst 0.20128% at sample 3), 0.2132% at ss_cold and 0.20287% at ff_hot, as in the CI run of commit
-c474c16, and the 30 tt samples took 328 CPU-seconds against 694 with the old settings. The deck of tt
-sample 3, run by ngspice with the sign-off start-up file at those settings, at a 250 ns step limit and at
-the old settings, read the same test-pin voltage each time, 0.375755 V.
+a061e72 that the datasheet quotes, and the 30 tt samples took 328 CPU-seconds against 694 with the old
+settings. The deck of tt sample 3, run by ngspice with the sign-off start-up file at those settings, at
+a 250 ns step limit and at the old settings, read the same test-pin voltage each time, 0.375755 V.
 
 The 500 ns limit then failed two ss_cold samples in the CI run of commit 943575b (doc/failures.md), so the
 limit is back at 100 ns with the 1 fC tolerance. On the tree with that change, three `signoff sim` runs of
@@ -242,7 +243,7 @@ rectifier, SIGNOFF PASS for the drawn limiter, every fault caught), with the sam
 (scripts/datasheet_tables.py on its run left the datasheet's and the README's tables unchanged). `make test`
 took 1734 s of wall time (28.9 minutes) and 11,207 s of user plus 128 s of system CPU time (188.9
 CPU-minutes). Summed from deck to log, testpin took 878 s, but every carrier bench, whose deck did not
-change, took about 40% longer than in the run of commit 152b8ba: frontend 2644 s, notch 2461 s, supply_low
+change, took 40% to 72% longer than in the run of commit 152b8ba: frontend 2644 s, notch 2461 s, supply_low
 1640 s, backscatter 1062 s, supply_high 781 s and tank_tune 253 s. The old test-pin deck also ran slower on
 this machine (694 CPU-seconds for the 30 tt samples, about 23 s a sample, against about 18 s a sample in the
 run of 152b8ba), so the machine, not the decks, made the difference. On the machine of the three runs below,
