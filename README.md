@@ -120,7 +120,7 @@ signoff/pending, which `make test` prints at the end of every run.
 | coil_p, coil_n | analog | Coil terminals, tank and rectifier input |
 | vdd | supply | Harvested supply, 1.2 to 1.95 V, forced by the tester in test mode |
 | gnd | ground | Substrate and rectifier reference (every cell's ground port is named vss) |
-| demod_out | output | 1 while the carrier is present, 0 during a notch |
+| demod_out | output | 1 while the carrier is present. It falls during a notch and also while the backscatter switch is on, so ignore it while you reply |
 | mod_in | input | 1 turns the backscatter switch on |
 | test_en | input, pulled down | 0 holds the test controller in reset |
 | test_clk | input, pulled down | Serial clock, 1 MHz at most |

@@ -49,7 +49,7 @@ part of the IP.
 | coil_p, coil_n | analog | Coil terminals, tank and rectifier input |
 | vdd | supply | Harvested supply, 1.2 to 1.95 V, forced by the tester in test mode |
 | gnd | ground | Substrate and rectifier reference |
-| demod_out | output | 1 while the carrier is present, 0 during a notch |
+| demod_out | output | 1 while the carrier is present. It falls during a notch and also while the backscatter switch is on, so ignore it while you reply |
 | mod_in | input | 1 turns the backscatter switch on |
 | test_en | input, pulled down | 0 holds the test controller in reset |
 | test_clk | input, pulled down | Serial clock, 1 MHz at most |
@@ -118,6 +118,7 @@ benches of the test pin run the routed controller at every corner, from ss_cold 
 | Load current from vdd at 0.6 V input | | | 40 | uA |
 | Load current from vdd at 2.4 V input | 5 | | | uA |
 | Notch of the downlink, width at 50% | | 3 | | us |
+| Notch edges, linear from 0% to 100% of the fall and of the rise | | 0.3 | | us |
 | Notch modulation index | | 0.8 | | |
 
 An input level is the reader EMF that gives the stated swing at tt with a 40 uA load, and that EMF is held
@@ -125,6 +126,10 @@ at every corner. Drive 1 (0.6 V) is the weakest field and drive 4 (2.4 V) the st
 corners are tt (1.5 V, 27 C), ss_cold (slow devices, high resistance and capacitance, 1.2 V, 0 C) and
 ff_hot (fast devices, low resistance and capacitance, 1.95 V, 70 C). Where the carrier supplies VDD the
 corner's VDD is not applied, and the supply is what the rectifier harvests.
+
+The pulse widths hold for these notch edges. Slower edges widen the pulse, and at ss_cold and 0.6 V input,
+edges of 1 us from 10% to 90% give a pulse wider than the 3.75 us limit (one transistor run of the whole
+front end with the extracted core, made outside the benches and CI).
 
 ## What you must know to use the IP
 
